@@ -8,7 +8,7 @@ CELLS := botla_balun botla_lna botla_bias botla_injsw botla_det botla_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQ_VVP := build/seq/botla_seq.vvp
 
-.PHONY: all netlists rtl check test tests pending clean
+.PHONY: all netlists rtl check tests pending clean
 all: netlists rtl
 	signoff sim signoff/botla.toml selftest --corner tt
 
@@ -25,6 +25,22 @@ rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/botla_seq_cosim.sv rtl/botla_seq.sv
+
+# What CI runs: the project's own tests, then signoff on each configuration, then the open items.
+check: netlists rtl
+	tclsh tests/run.tcl
+	@status=0; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+tests:
+	tclsh tests/run.tcl
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
