@@ -1,0 +1,84 @@
+* rx_ac: BOTLA receive chain, small-signal gain, S11, output balance over 2.40-2.48 GHz
+*
+* The chain botla_rx (ctune, balun model, LNA, bias) in receive mode (rx_en = vdd), driven at the
+* antenna pin by a 50 ohm source of 1 V AC EMF. Each LNA output drives its next stage (100 fF).
+* Figures, over 17 points from 2.40 to 2.48 GHz:
+*   gain_db      least 20 log10(|Voutp - Voutn| / |Vant|), Vant the antenna-pin voltage
+*   s11_db       greatest 20 log10|S11|, S11 = (2 Vant - Vs) / Vs against the 50 ohm source
+*   imbalance_db greatest |20 log10(|Voutp| / |Voutn|)|
+*   phase_deg    least and greatest phase(Voutp) - phase(Voutn), in 0..360 degrees (two lines)
+* Extra figures: pin_gate_db (least passive gain, antenna pin to differential gate, DR1),
+* lna_db (least LNA gain, differential gate to loaded output), and at the operating point the
+* headroom of each LNA device, Vds - Vdsat (DR2: m1a_vov_margin ...), and RL*I_D of each side
+* (rl_id_v, vdd - Voutp and vdd - Voutn). The device figures read the schematic's device names.
+
+.include ../spice/botla.spice
+
+Vdd vdd 0 {vdd}
+Vs src 0 dc 0 ac 1
+Rs src ant 50
+Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+
+* next stage on each LNA output
+Cnp outp 0 100f
+Cnn outn 0 100f
+
+* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
+* reference switch at the antenna pin, 5:1 divider on each output, the detector's bias input
+* (a diode-connected PMOS from vdd into the ibdet sink)
+Cest_ant ant 0 20f
+Cest_p outp 0 50f
+Cest_n outn 0 50f
+Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* ---- end of test-path load estimate ----
+
+.control
+set num_threads=1
+save v(ant) v(src) v(outp) v(outn) v(xrx.s3) v(xrx.s4) v(vdd)
+op
+let m1a = @n.xrx.xlna.xm1a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1a.nsg13_lv_nmos[vdss]
+let m1b = @n.xrx.xlna.xm1b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1b.nsg13_lv_nmos[vdss]
+let m2a = @n.xrx.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2a.nsg13_lv_nmos[vdss]
+let m2b = @n.xrx.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2b.nsg13_lv_nmos[vdss]
+let rlp = v(vdd) - v(outp)
+let rln = v(vdd) - v(outn)
+let idm1a = 1000 * @n.xrx.xlna.xm1a.nsg13_lv_nmos[ids]
+echo "m1a_vov_margin = $&m1a"
+echo "m1b_vov_margin = $&m1b"
+echo "m2a_vov_margin = $&m2a"
+echo "m2b_vov_margin = $&m2b"
+echo "rl_id_v = $&rlp"
+echo "rl_id_v = $&rln"
+echo "id_m1a_ma = $&idm1a"
+
+ac lin 17 2.40e9 2.48e9
+let vd = v(outp) - v(outn)
+let g = db(vd / v(ant))
+let gg = db((v(xrx.s3) - v(xrx.s4)) / v(ant))
+let gl = db(vd / (v(xrx.s3) - v(xrx.s4)))
+let s11 = db(2 * v(ant) / v(src) - 1)
+let imb = abs(db(v(outp) / v(outn)))
+let ph = (180 / pi) * (cph(v(outp)) - cph(v(outn)))
+* fold into 0..360
+let ph = ph - 360 * floor(ph / 360)
+let n = length(g)
+if n = 17
+  let gmin = vecmin(g)
+  let smax = vecmax(s11)
+  let imax = vecmax(imb)
+  let pmin = vecmin(ph)
+  let pmax = vecmax(ph)
+  let ggmin = vecmin(gg)
+  let glmin = vecmin(gl)
+  echo "gain_db = $&gmin"
+  echo "s11_db = $&smax"
+  echo "imbalance_db = $&imax"
+  echo "phase_deg = $&pmin"
+  echo "phase_deg = $&pmax"
+  echo "pin_gate_db = $&ggmin"
+  echo "lna_db = $&glmin"
+else
+  echo "rx_ac: the AC sweep did not return 17 points"
+end
+.endc
+.end

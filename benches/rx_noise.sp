@@ -1,0 +1,52 @@
+* rx_noise: BOTLA receive chain, noise figure over 2.40-2.48 GHz from .noise
+*
+* The chain botla_rx in receive mode, driven at the antenna pin by a 50 ohm source whose resistor
+* is held at 290 K (temp=16.85) whatever the corner's temperature; every other part, the balun's
+* winding resistance included, is at the corner's temperature. Output: v(outp, outn), each
+* output loaded by its next stage (100 fF). With the input-referred noise density e_in of the
+* source Vs (the source resistor's own noise included), F = e_in^2 / (4 k 290 K 50 ohm).
+* Figures: nf_db = greatest NF over 17 points 2.40-2.48 GHz; pin_gate_db = least passive gain
+* antenna pin to differential gate (DR1), printed beside it; nf_rl_check = the output noise of
+* RLa alone at 2.44 GHz in nV/sqrt(Hz), which shows that the rppd loads make thermal noise.
+* The default sparse solver is used: KLU breaks .noise.
+
+.include ../spice/botla.spice
+
+Vdd vdd 0 {vdd}
+Vs src 0 dc 0 ac 1
+Rs src ant 50 temp=16.85
+Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+
+* next stage on each LNA output
+Cnp outp 0 100f
+Cnn outn 0 100f
+
+* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
+Cest_ant ant 0 20f
+Cest_p outp 0 50f
+Cest_n outn 0 50f
+Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* ---- end of test-path load estimate ----
+
+.control
+set num_threads=1
+option sparse
+ac lin 17 2.40e9 2.48e9
+let gg = db((v(xrx.s3) - v(xrx.s4)) / v(ant))
+let ggmin = vecmin(gg)
+set ggm = $&ggmin
+noise v(outp, outn) Vs lin 17 2.40e9 2.48e9 1
+setplot noise1
+let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let rl = onoise_n.xrx.xlna.xrla.nr1
+if length(nf) = 17
+  let nfmax = vecmax(nf)
+  let rlc = 1e9 * rl[8]
+  echo "nf_db = $&nfmax"
+  echo "pin_gate_db = $ggm"
+  echo "nf_rl_check = $&rlc"
+else
+  echo "rx_noise: the noise sweep did not return 17 points"
+end
+.endc
+.end

@@ -1,0 +1,81 @@
+* rx_p1db: BOTLA receive chain, input 1 dB compression point at 2.44 GHz (transient sweep)
+*
+* The chain botla_rx in receive mode, each LNA output loaded by its next stage (100 fF), driven
+* at the antenna pin by a 50 ohm source with a 2.44 GHz sine of EMF amplitude
+* Vemf = sqrt(8 * 50 ohm * Pav): Pav is the available power, stepped from -40 to -6 dBm in
+* 2 dB steps. Each level is one transient from the operating point, 51 cycles long (5 ps
+* steps); the 2.44 GHz Fourier term of Voutp - Voutn is taken over the last 24 whole cycles
+* (cycles 25 to 49), as A = sqrt(a^2 + b^2), a, b = (2/Tw) integral of v cos, v sin.
+* G(Pav) = 20 log10(A / Vemf); the small-signal value G0 is G at -40 dBm. Figure: ip1db_dbm,
+* the Pav where G first falls 1 dB below G0, linearly interpolated between levels (printed as
+* the top level if the chain has not compressed by then). Extra: g0_db, and gain_db_at_m22
+* (G - G0 at -22 dBm).
+
+.include ../spice/botla.spice
+.param pav_dbm=-40
+
+Vdd vdd 0 {vdd}
+Vs src 0 dc 0 sin(0 {sqrt(400 * 1e-3 * pwr(10, pav_dbm / 10))} 2.44e9)
+Rs src ant 50
+Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+
+* next stage on each LNA output
+Cnp outp 0 100f
+Cnn outn 0 100f
+
+* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
+Cest_ant ant 0 20f
+Cest_p outp 0 50f
+Cest_n outn 0 50f
+Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* ---- end of test-path load estimate ----
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let fr = 2.44e9
+let tc = 1 / fr
+let t1 = 25 * tc
+let t2 = 49 * tc
+let tstop = 51 * tc
+let levels = vector(18) * 2 - 40
+let gains = vector(18) * 0
+let k = 0
+while k < 18
+  let pl = levels[k]
+  alterparam pav_dbm = $&pl
+  reset
+  tran 5p $&tstop 0 5p
+  let vd = v(outp) - v(outn)
+  let vc = vd * cos(2 * pi * fr * time)
+  let vs = vd * sin(2 * pi * fr * time)
+  let ia = 0
+  let ib = 0
+  meas tran ia integ vc from=$&t1 to=$&t2
+  meas tran ib integ vs from=$&t1 to=$&t2
+  let amp = (2 / (t2 - t1)) * sqrt(ia^2 + ib^2)
+  let vemf = sqrt(400 * 1e-3 * 10^(pl / 10))
+  let gains[k] = 20 * log10(amp / vemf)
+  let k = k + 1
+end
+let g0 = gains[0]
+let p1 = levels[17]
+let found = 0
+let k = 1
+while k < 18
+  if found = 0
+    if gains[k] < g0 - 1
+      let x = (g0 - 1 - gains[k-1]) / (gains[k] - gains[k-1])
+      let p1 = levels[k-1] + x * (levels[k] - levels[k-1])
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+let gm22 = gains[9] - g0
+print levels gains
+echo "ip1db_dbm = $&p1"
+echo "g0_db = $&g0"
+echo "gain_db_at_m22 = $&gm22"
+.endc
+.end

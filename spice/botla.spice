@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------------------------
+* botla_rx: the BOTLA receive chain, 2.4 GHz, IHP SG13G2.
+*   ant  -> ctune (series cap_cmim) -> balun primary p1 (p2 at vss)
+*   balun secondary s3 / s4 -> LNA gates inp / inn; centre tap ct -> bias vg (through the
+*   bias block's series rppd), decoupled to vss by Cct: the RC that feeds the gate DC.
+*   botla_lna: cascode CS halves, gates from the secondary, cascode gates at vcas.
+*   botla_bias: constant-gm bias of the LNA, en = rx_en; ibdet is the detector's 20 uA sink.
+* Ports: ant (antenna pin), outp outn (LNA outputs), rx_en (1 = receive), ibdet (detector
+* bias sink), vdd, vss. Self-contained: leaf cells botla_balun, botla_lna, botla_bias and the
+* kit's cap_cmim only; no ideal source, switch or amplifier.
+* ---------------------------------------------------------------------------------------------
+.subckt botla_rx ant outp outn rx_en ibdet vdd vss
+* ctune: 14.4 um x 14.4 um cap_cmim (313 fF with its edge): series-tunes the balun primary to
+* a 35-45 ohm input across 2.40-2.48 GHz. The LNA gate (about 21 - j407 ohm a side) damps the
+* secondary less than the balun's 70 ohm fitting load, so the match is narrow: the size is the one
+* that keeps S11 <= -8 dB at 27 C with the MIM at +-10% and at the four corners (the +10% MIM
+* corner ss_cold is worst at 2.48 GHz, the -10% corner ff_cold at 2.40 GHz). A damping rppd across
+* the secondary would widen it (20 kohm: -8.5 dB everywhere) for 0.3 dB of NF: not fitted, as the
+* hot crossings' NF (4.6 dB) is the nearer limit. Bottom plate (MINUS) on the antenna side.
+Xctune p1 ant cap_cmim w=14.4e-6 l=14.4e-6 m=1
+Xbal p1 vss s3 s4 ct vss botla_balun
+* Cct: centre-tap decoupling, 36 um x 36 um cap_cmim (1.9 pF): 34 ohm at 2.44 GHz for the
+* common mode, and with the bias's 21 kohm the RC that filters the gate bias (4 MHz).
+Xcct ct vss cap_cmim w=36e-6 l=36e-6 m=1
+Xlna s3 s4 outp outn vcas vdd vss botla_lna
+Xbias rx_en vdd vss ct vcas ibdet botla_bias
+.ends botla_rx
