@@ -22,18 +22,14 @@ Vdd vdd 0 pwl(0 {(1 - ramp) * vdd} 1m {vdd} 1.1m {vdd})
 Ven ensrc 0 pwl(0 0 {ramp * 0.5m + (1 - ramp) * 1u} {ramp * vdd / 2} {ramp * 1m + (1 - ramp) * 1.0001u} {vdd} 1.1m {vdd})
 Ren ensrc rx_en 50
 Rs ant 0 50
-Xrx ant outp outn rx_en ibdet vdd 0 botla_rx
+Xchip ant outp outn rx_en 0 0 0 0 0 0 cmp vdd 0 botla
 
 * next stage on each LNA output
 Cnp outp 0 100f
 Cnn outn 0 100f
 
-* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
-Cest_ant ant 0 20f
-Cest_p outp 0 50f
-Cest_n outn 0 50f
-Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-* ---- end of test-path load estimate ----
+* The gain-test blocks (injection switch, detector, comparator) are inside the chip, in their
+* receive state: every test signal at 0, the switches open but for the shunts to vss.
 
 .control
 set num_threads=1

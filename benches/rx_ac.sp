@@ -1,6 +1,6 @@
 * rx_ac: BOTLA receive chain, small-signal gain, S11, output balance over 2.40-2.48 GHz
 *
-* The chain botla_rx (ctune, balun model, LNA, bias) in receive mode (rx_en = vdd), driven at the
+* The chip botla: the chain botla_rx (ctune, balun model, LNA, bias) with the test blocks in receive mode (rx_en = vdd), driven at the
 * antenna pin by a 50 ohm source of 1 V AC EMF. Each LNA output drives its next stage (100 fF).
 * Figures, over 17 points from 2.40 to 2.48 GHz:
 *   gain_db      least 20 log10(|Voutp - Voutn| / |Vant|), Vant the antenna-pin voltage
@@ -17,32 +17,26 @@
 Vdd vdd 0 {vdd}
 Vs src 0 dc 0 ac 1
 Rs src ant 50
-Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+Xchip ant outp outn vdd 0 0 0 0 0 0 cmp vdd 0 botla
 
 * next stage on each LNA output
 Cnp outp 0 100f
 Cnn outn 0 100f
 
-* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
-* reference switch at the antenna pin, 5:1 divider on each output, the detector's bias input
-* (a diode-connected PMOS from vdd into the ibdet sink)
-Cest_ant ant 0 20f
-Cest_p outp 0 50f
-Cest_n outn 0 50f
-Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-* ---- end of test-path load estimate ----
+* The gain-test blocks (injection switch, detector, comparator) are inside the chip, in their
+* receive state: every test signal at 0, the switches open but for the shunts to vss.
 
 .control
 set num_threads=1
-save v(ant) v(src) v(outp) v(outn) v(xrx.s3) v(xrx.s4) v(vdd)
+save v(ant) v(src) v(outp) v(outn) v(xchip.xrx.s3) v(xchip.xrx.s4) v(vdd)
 op
-let m1a = @n.xrx.xlna.xm1a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1a.nsg13_lv_nmos[vdss]
-let m1b = @n.xrx.xlna.xm1b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm1b.nsg13_lv_nmos[vdss]
-let m2a = @n.xrx.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2a.nsg13_lv_nmos[vdss]
-let m2b = @n.xrx.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xrx.xlna.xm2b.nsg13_lv_nmos[vdss]
+let m1a = @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[vdss]
+let m1b = @n.xchip.xrx.xlna.xm1b.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm1b.nsg13_lv_nmos[vdss]
+let m2a = @n.xchip.xrx.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm2a.nsg13_lv_nmos[vdss]
+let m2b = @n.xchip.xrx.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm2b.nsg13_lv_nmos[vdss]
 let rlp = v(vdd) - v(outp)
 let rln = v(vdd) - v(outn)
-let idm1a = 1000 * @n.xrx.xlna.xm1a.nsg13_lv_nmos[ids]
+let idm1a = 1000 * @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[ids]
 echo "m1a_vov_margin = $&m1a"
 echo "m1b_vov_margin = $&m1b"
 echo "m2a_vov_margin = $&m2a"
@@ -54,8 +48,8 @@ echo "id_m1a_ma = $&idm1a"
 ac lin 17 2.40e9 2.48e9
 let vd = v(outp) - v(outn)
 let g = db(vd / v(ant))
-let gg = db((v(xrx.s3) - v(xrx.s4)) / v(ant))
-let gl = db(vd / (v(xrx.s3) - v(xrx.s4)))
+let gg = db((v(xchip.xrx.s3) - v(xchip.xrx.s4)) / v(ant))
+let gl = db(vd / (v(xchip.xrx.s3) - v(xchip.xrx.s4)))
 let s11 = db(2 * v(ant) / v(src) - 1)
 let imb = abs(db(v(outp) / v(outn)))
 let ph = (180 / pi) * (cph(v(outp)) - cph(v(outn)))

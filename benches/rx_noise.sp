@@ -15,30 +15,26 @@
 Vdd vdd 0 {vdd}
 Vs src 0 dc 0 ac 1
 Rs src ant 50 temp=16.85
-Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+Xchip ant outp outn vdd 0 0 0 0 0 0 cmp vdd 0 botla
 
 * next stage on each LNA output
 Cnp outp 0 100f
 Cnn outn 0 100f
 
-* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
-Cest_ant ant 0 20f
-Cest_p outp 0 50f
-Cest_n outn 0 50f
-Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-* ---- end of test-path load estimate ----
+* The gain-test blocks (injection switch, detector, comparator) are inside the chip, in their
+* receive state: every test signal at 0, the switches open but for the shunts to vss.
 
 .control
 set num_threads=1
 option sparse
 ac lin 17 2.40e9 2.48e9
-let gg = db((v(xrx.s3) - v(xrx.s4)) / v(ant))
+let gg = db((v(xchip.xrx.s3) - v(xchip.xrx.s4)) / v(ant))
 let ggmin = vecmin(gg)
 set ggm = $&ggmin
 noise v(outp, outn) Vs lin 17 2.40e9 2.48e9 1
 setplot noise1
 let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
-let rl = onoise_n.xrx.xlna.xrla.nr1
+let rl = onoise_n.xchip.xrx.xlna.xrla.nr1
 if length(nf) = 17
   let nfmax = vecmax(nf)
   let rlc = 1e9 * rl[8]

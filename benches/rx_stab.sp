@@ -18,18 +18,14 @@
 .param a1=1 a2=0
 
 Vdd vdd 0 {vdd}
-Xrx ant outp outn vdd ibdet vdd 0 botla_rx
+Xchip ant outp outn vdd 0 0 0 0 0 0 cmp vdd 0 botla
 
 * next stage on each LNA output
 Cnp outp 0 100f
 Cnn outn 0 100f
 
-* ---- test-path load estimate (the lead replaces these lines by the real test blocks) ----
-Cest_ant ant 0 20f
-Cest_p outp 0 50f
-Cest_n outn 0 50f
-Xest_det ibdet ibdet vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-* ---- end of test-path load estimate ----
+* The gain-test blocks (injection switch, detector, comparator) are inside the chip, in their
+* receive state: every test signal at 0, the switches open but for the shunts to vss.
 
 * port 1: antenna, 50 ohm
 V1 src1 0 dc 0 ac {a1}

@@ -25,3 +25,16 @@ Xcct ct vss cap_cmim w=36e-6 l=36e-6 m=1
 Xlna s3 s4 outp outn vcas vdd vss botla_lna
 Xbias rx_en vdd vss ct vcas ibdet botla_bias
 .ends botla_rx
+
+* ---------------------------------------------------------------------------------------------
+* botla: the whole front end. The receive chain (botla_rx) with the gain-test blocks on its
+* antenna pin and outputs: injection switch, detector (biased from the bias block's ibdet) and
+* comparator. The control inputs are CMOS levels from the sequencer's standard-cell drivers.
+* Receive mode: det_en = zero = sel_ref = sel_inj = hold = cmp_clk = 0.
+* ---------------------------------------------------------------------------------------------
+.subckt botla ant outp outn rx_en det_en zero sel_ref sel_inj hold cmp_clk cmp vdd vss
+Xrx ant outp outn rx_en ibdet vdd vss botla_rx
+Xsw ant outp outn sel_ref sel_inj inp_sw inn_sw vdd vss botla_injsw
+Xdet inp_sw inn_sw det_en zero hold vdet vhold ibdet vdd vss botla_det
+Xcmp vdet vhold cmp_clk det_en cmp vdd vss botla_comp
+.ends botla

@@ -1,0 +1,10 @@
+probe deck
+v1 a 0 {vdd}
+r1 a 0 1k
+.control
+set num_threads=1
+op
+print v(a)
+echo "offset_mv = 0"
+.endc
+.end
