@@ -9,6 +9,7 @@
 .include ../spice/botla.spice
 .include seq_cosim.inc
 .include selftest_stim.inc
+.param tone_amp=20m
 
 .control
 set num_threads=1

@@ -3,11 +3,12 @@
 * on the antenna pin; each LNA output carries its next stage (100 fF). The receiver is on
 * (rx_en = vdd) from the operating point on. The 32 MHz clock comes from a pulse source with 100 ps
 * edges through 50 ohm and a kit buffer; rst_n is released at 20 ns, start rises at 50 ns.
-* Needs: the chip (spice/botla.spice), the sequencer harness (benches/seq_cosim.inc), .param vdd.
+* Needs: the chip (spice/botla.spice), the sequencer harness (benches/seq_cosim.inc), .param vdd,
+* and .param tone_amp, the source's EMF amplitude (20 mV for -30 dBm available).
 
 Vdd vdd 0 {vdd}
 
-Vrf src 0 dc 0 sin(0 20m 2.44e9)
+Vrf src 0 dc 0 sin(0 {tone_amp} 2.44e9)
 Rs src ant 50
 
 Xchip ant outp outn vdd det_en zero sel_ref sel_inj hold cmp_clk cmp vdd 0 botla

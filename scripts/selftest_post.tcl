@@ -3,6 +3,7 @@
 #
 #   tclsh scripts/selftest_post.tcl                 run folder $SIGNOFF_DIR, file selftest.txt
 #   tclsh scripts/selftest_post.tcl edge            files edge_low.txt and edge_high.txt
+#   tclsh scripts/selftest_post.tcl notone          file notone.txt: a run with no tone (flag only)
 #   tclsh scripts/selftest_post.tcl FILE ?FILE?     explicit files (tests)
 #
 # Columns needed (by name): time start zero sel_ref sel_inj hold cmp_clk done pass vdet vhold
@@ -151,7 +152,7 @@ proc selftest::fourier_mag {t v f t0 t1} {
 }
 
 # The analysis of one run: a dict of figures.
-proc selftest::analyse {path vdd} {
+proc selftest::analyse {path vdd {tone 1}} {
     variable f_rf
     variable t_clk
     set table [read_table $path]
@@ -193,6 +194,10 @@ proc selftest::analyse {path vdd} {
         if {abs($vi - $v_end) > $band} { set t_last $ti }
     }
     dict set r settle_us [expr {($t_last - $ev(t_inj)) * 1e6}]
+    if {!$tone} {
+        # no tone at the antenna pin (a tester's open contact): only the flag and the readings
+        return $r
+    }
     # The RF gain from the same run: whole cycles ending at the first comparator clock.
     set t1 [lindex $clk_rises 0]
     set ncyc [expr {int(floor(($t1 - $ev(t_inj) - 0.1e-6) * $f_rf))}]
@@ -243,7 +248,10 @@ proc selftest::main {argv} {
              v_zero v_zero read_ref_mv read_ref_mv read_inj_mv read_inj_mv inferred_db inferred_db
              rf_gain_db rf_gain_db ant_mv ant_mv vdiff_min_mv vdiff_min_mv vdiff_max_mv vdiff_max_mv
              decisions decisions}
-    if {$argv eq "edge"} {
+    if {$argv eq "notone"} {
+        set r [analyse [file join $dir notone.txt] $vdd 0]
+        show $r {pass_notone pass_flag flag_notone_us flag_us read_ref_notone_mv read_ref_mv read_inj_notone_mv read_inj_mv}
+    } elseif {$argv eq "edge"} {
         foreach side {low high} {
             set r [analyse [file join $dir edge_$side.txt] $vdd]
             show $r [list pass_$side pass_flag gain_${side}_db rf_gain_db inferred_${side}_db inferred_db \
