@@ -70,7 +70,12 @@ while k < 18
 end
 let gm22 = gains[9] - g0
 print levels gains
-echo "ip1db_dbm = $&p1"
+* no signal at the outputs (G0 -inf, nan or under -100 dB): no 1 dB point, and no figure
+if g0 > -100
+  echo "ip1db_dbm = $&p1"
+else
+  echo "rx_p1db: no signal at the outputs (G0 $&g0 dB), so no 1 dB point"
+end
 echo "g0_db = $&g0"
 echo "gain_db_at_m22 = $&gm22"
 .endc

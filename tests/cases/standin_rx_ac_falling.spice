@@ -1,0 +1,66 @@
+* Stand-in for the receive chain in benches/rx_ac.sp (tests/test_benches.tcl): the mirror of
+* standin_rx_ac_rising.spice, every worst at the other end of the band and every sign the other way.
+* Ideal elements only, with answers known by hand. Not a circuit of the product.
+*
+* Input: ant sees 50 ohm in series with L = 58.0524 nH and C = 69.4095 fF, so
+*   Zin = 50 + jX with X = -80 ohm at 2.40 GHz rising to X = -20 ohm at 2.48 GHz (wL - 1/wC);
+*   |S11| = |X| / sqrt(100^2 + X^2) is greatest at 2.40 GHz: 20 log10(80 / 128.06) = -4.087 dB
+*   (at 2.48 GHz it is -14.15 dB).
+* Gates: s3 = +2 Vant, s4 = -2 Vant, so pin_gate_db = 20 log10 4 = 12.041 dB at every point.
+* Core: U = Rt (s3 - s4) / (j w L), L = 1 nH, Rt = 18.630008 ohm (an integrator, gain falling 6 dB
+*   an octave); outp = U, outn = -b A(jw) U, b = 10^(0.5/20) = 1.059254, A = (1 - jw tau) /
+*   (1 + jw tau) an all-pass, tau = tan(2.5 deg) / (2 pi 2.44 GHz) = 2.847891 ps.
+*   |Vd / Vant| = 4 Rt / (w L) |1 + b A| = 20.000 dB at 2.44 GHz; least over 2.40-2.48 GHz at
+*   2.48 GHz: 20 log10(4 Rt / (w L)) + 10 log10(1 + b^2 + 2 b cos 2 theta), theta = atan(w tau):
+*   19.8585 dB (20.1438 dB at 2.40 GHz). lna_db = 19.8585 - 12.0412 = 7.8173 dB.
+*   imbalance_db = |20 log10(1 / b)| = 0.500 dB at every point (|Voutp| < |Voutn|).
+*   phase(Voutp) - phase(Voutn) = -(180 - 2 theta), folded into 0..360: 180 + 2 theta: 185.000 deg
+*   at 2.44 GHz, least 184.9181 deg at 2.40 GHz, greatest 185.0819 deg at 2.48 GHz.
+* DC: outp at 0.70 V, outn at 0.85 V: rl_id_v = vdd - V = 0.50 V, then 0.35 V.
+* Outputs are ideal sources, so the bench's loads on outp and outn do not change any answer.
+* Xlna holds kit devices named as in the real chain (XM1a ... XRLb), all terminals at vss, off
+* the signal path, so the bench's device read-outs find their devices.
+.subckt botla_rx ant outp outn rx_en ibdet vdd vss
+Rin ant a1 50
+Lin a1 a2 58.052418n
+Cin a2 vss 69.409543f
+E3 s3 vss ant vss 2
+E4 s4 vss ant vss -2
+Ed d vss s3 s4 1
+Lint d y 1n
+Vy y vss dc 0
+Hu u vss Vy 18.630008
+* all-pass A = 2 / (1 + jw tau) - 1 on the outn side
+Rap u lp 1k
+Cap lp vss 2.8478913f
+Eap2 apx mid lp vss 2
+Eap1 mid vss u vss -1
+Eop op vss u vss 1
+Vop outp op dc 0.7
+Eon on vss apx vss -1.0592537
+Von outn on dc 0.85
+Rbd ibdet vss 1g
+Ren rx_en vss 1g
+Xlna vss standin_lna_probe
+.ends botla_rx
+
+.subckt standin_lna_probe vss
+XM1a vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM1b vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM2a vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM2b vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XRLa vss vss vss rppd w=1e-6 l=2e-6 m=1 b=0
+XRLb vss vss vss rppd w=1e-6 l=2e-6 m=1 b=0
+.ends standin_lna_probe
+
+* the whole chip: the same stand-in, every control input and the comparator output to vss by 1 Gohm
+.subckt botla ant outp outn rx_en det_en zero sel_ref sel_inj hold cmp_clk cmp vdd vss
+Xrx ant outp outn rx_en ibdet vdd vss botla_rx
+Rdet_en det_en vss 1g
+Rzero zero vss 1g
+Rsel_ref sel_ref vss 1g
+Rsel_inj sel_inj vss 1g
+Rhold hold vss 1g
+Rcmp_clk cmp_clk vss 1g
+Rcmp cmp vss 1g
+.ends botla
