@@ -3,6 +3,9 @@
 * (start at 50 ns + 58 cycles = 1.86 us). The table goes to the file named by the variable
 * 'table' (set before this is sourced); scripts/selftest_post.tcl reads it.
 save v(start) v(zero) v(sel_ref) v(sel_inj) v(hold) v(cmp_clk) v(done) v(pass) v(ant) v(outp) v(outn) v(xchip.vdet) v(xchip.vhold)
+* reltol 1e-3 (ngspice's default) for this run alone: at the configuration's 1e-4 the whole chain
+* took twice the Newton iterations for the same time points (scratch runs of 200 ns at tt).
+option reltol=1e-3
 set t0 = `cat /proc/uptime`
 tran 20p 1.9u 0 20p
 set t1 = `cat /proc/uptime`
