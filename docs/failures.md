@@ -1,0 +1,213 @@
+# BOTLA design failures
+
+Each design failure met on the way, with its symptom, cause and fix, block by block. Figures are from
+ngspice runs of the schematics (the runs are named in each entry); nothing here is drawn or extracted.
+
+## botla_balun: design failures on the way
+
+Each entry: symptom, cause, fix. The numbers come from a nodal AC solution of the model (scratch
+script outside the project), checked afterwards by benches/balun.sp through signoff at tt.
+
+### 1. The turns-ratio inductances would not give 0.89 with the load
+- Symptom: with Ls = (11/4)^2 L2, k = 0.65 and Q = 10, the loaded half-winding magnitude came to
+  0.96 at L2 = 1 nH and 1.5 at L2 = 6 nH, never 0.89. Meeting 0.89 with that inductance ratio
+  needed k between 0.13 and 0.35.
+- Cause: 0.89 a half is the open-circuit ratio k (11/4) / 2. The rows load each half with
+  70 ohm + 146 fF, and the leakage inductance in series with those capacitors is a partial series
+  resonance that raises the loaded ratio above the open-circuit one.
+- Fix: k0 = k1 = 0.65 kept and the secondary inductance fitted: sqrt(Ls/L2) = 1.86. The 11
+  secondary turns are the inner, smaller turns, so Ls falls well below (11/4)^2 L2. Open-circuit ratio
+  1.30, loaded 1.78.
+
+### 2. A small primary could not be tuned to 50 ohm
+- Symptom: at L2 = 3 nH (about what 4 turns 135 um across would give), the loaded primary input
+  was about 6 + j53 ohm: a series capacitor leaves the antenna pin at 6 ohm (S11 near -1 dB).
+- Cause: with Q = 10 windings the real part comes only from the winding R and the reflected load.
+  With the 0.89 held, both grow with L2 alone.
+- Fix: L2 chosen for Re Zin = 45 ohm at 27 C: 7.76 nH (Zin = 45.0 + j189 ohm, ctune 345 fF). Hot, the
+  winding R rises and Re Zin goes to 49.3 ohm (ss_hot run).
+
+### 3. Unequal inter-winding C alone gave no 185 degrees
+- Symptom: inter-winding capacitors from the primary to the secondary ends, equal or unequal, gave
+  at most 181 to 182 deg, with the magnitudes already split to 0.99 and 0.79. That fails the 0.89
+  within 5% rows long before 185 deg.
+- Cause: a capacitor from p1 carries a current 90 deg ahead of V1. The secondary's differential
+  current is also about 80 deg ahead of V1, because the loads are mainly capacitive. So the injected
+  common mode falls nearly in phase with the differential voltage. It tilts the two magnitudes and
+  turns the phase by only about 1 deg per dB of imbalance.
+- Fix: the phase comes from a current in phase with V1, which is in quadrature with the differential.
+  That is the resistive part of a lossy substrate path at one secondary end. The s3 end carries the
+  extra routing that brings the ports together, which is the paper's reason for its 5 to 6 deg: Cox_s3 =
+  81.2 fF against 20 fF at s4, both through 1.5 kohm. The unequal inter-winding C (CC3 = 10 fF, CC4 = 17.6 fF)
+  then sets |V3| = |V4|. Result: 185.00 deg at 2.44 GHz, 184.96 to 185.04 over the band, magnitudes equal
+  within 0.0007.
+
+### 4. Pin-to-gate gain above the paper's 13 dB (no row failed; recorded for the chain)
+- Symptom: pin-to-gate gain with the cap_cmim tuning is 17.1 to 17.8 dB at tt and 15.6 to 17.1 dB at
+  ss_hot. The reference paper has about 13 dB; the chain's budget is >= +12 dB, which is met.
+- Cause: with a matched pin, the power into the two 70 ohm loads fixes the gain: efficiency =
+  0.00857 gain^2. 13 dB means 83% of the power lost in the balun, which is the paper's balun with its
+  low-Q primary. Q = 10 windings at k = 0.65 lose about half.
+- Fix: none in the balun. Every row holds, and the LNA is designed for this gain ahead of it.
+
+### 5. Bench: two ngspice control-language traps
+- Symptom: `echo "vplus_mag = $&vp[0]"` printed "no such variable". `@k.x1.k0[coef]` stopped the run
+  with "no such parameter". In a scratch deck, `[coefficient]` returned M (8.5e-10 for k = 0.6 between
+  1 nH and 2 nH), not k.
+- Cause: `$&` takes a whole vector, not an indexed element. ngspice's coupling reports its mutual
+  inductance M, not k.
+- Fix: each printed element is first copied to a scalar (`let vp_0 = vp[0]`). The bench prints
+  k = M / sqrt(La Lb) from the instances' own inductances.
+
+## Design failures: receive chain (botla_lna, botla_bias, botla_rx and their benches)
+
+Each entry: symptom, cause, fix. Figures are from ngspice runs of the benches named (schematic).
+
+### vcas from a PMOS-fed diode dropped out at ss_hot
+- Symptom: with vcas made by a diode-connected NMOS (1u/0.13u, at the cascode's current density)
+  on an rppd, fed by a PMOS mirror branch, M1 had only 40 to 65 mV of Vds - Vdsat at ss_hot
+  (1.08 V, 125 C), and the PMOS branch carried 15 uA instead of 19 uA.
+- Cause: vcas has to sit about 0.1 V under vdd (vcas = Vds1 + Vgs2, about 0.95 V at 1.08 V); the
+  PMOS source feeding that node had 0.12 to 0.15 V across it, under its Vdsat (0.22 V hot), so it
+  left saturation and vcas sagged at exactly the corner where M1 needs it.
+- Fix: vcas = vdd - 20 uA x Ry (rppd 3.9 kohm, NMOS 4u/2u sink mirrored from the bias). vcas then
+  follows vdd as the LNA outputs do, and the headroom is shared: at ss_hot Vds - Vdsat is 0.12 V
+  (M1) and 0.23 V (M2) (rx_ac, m1a/m2a_vov_margin). A first Ry of 5 kohm left M1 0.09 V at ss_hot
+  and down to 0.04 V in mismatch samples there, while M2 had 0.2 V: Ry was cut to 3.9 kohm.
+
+### Bias without its start-up device stays off
+- Symptom: with the start-up pull-down (Msi) disconnected, the bias stayed at zero current after
+  rx_en stepped to 1 at full supply (10 nA from vdd at tt), and at ss_cold even after the 1 ms
+  supply ramp (final supply current 0.2 uA, so bias_startup prints no start_us).
+- Cause: the beta multiplier has a stable zero-current state; at tt the slow ramp happened to
+  start it through leakage, which is no start-up at all.
+- Fix: start-up Msp (weak pull-up, 0.5u/10u), Msn (releases it when vgi is up), Msi (pulls the
+  mirror gate low while su is high), Msz (holds it off in power-down). bias_startup now also
+  steps rx_en at full supply (wake_us, 0.25 us at tt), the case that needs the start-up.
+
+### Bias current spread over mismatch too wide for the headroom budget
+- Symptom: over 20 mismatch samples at tt the LNA current had a sigma of 10.8% (I(M1a) from
+  2.0 to 3.1 mA), so RL I_D plus three sigma at ss_hot would have reached the 0.45 V budget.
+- Cause: the current rests on the Vth difference of the small replica Ma (4u/0.13u, 0.5 um2)
+  and Mb against only 0.1 V across R_B (density ratio K = 4, beta-multiplier current sigma 7.0%),
+  and on the replica-to-M1 ratio (sigma 5.2%, Ma's own mismatch).
+- Fix: K = 8 (Mb 4 fingers), 0.15 V across R_B: the multiplier's sigma falls to 5.2% and the
+  LNA current's to 9.4%; RL reduced from 139 to 119 ohm, so RL I_D is 0.30 V at ss_hot (0.39 V
+  at three sigma). The replica's own 5% stays: a 2-finger replica would cost another 100 uA.
+
+### S11 off with the balun's suggested ctune, and narrow over the MIM corners
+- Symptom: with ctune 15.0 um x 15.0 um (the balun's suggestion, about 345 fF) S11 was -9.5 dB
+  at tt and -7.6 dB at 15.4 um. With 14.2 um the four corners passed (-8.9 dB worst) but at
+  27 C with the MIM at -10% S11 was -7.3 dB, and the crossings of slow transistors with fast
+  passives (and the reverse) reached -6.7 dB, under the -7 dB row.
+- Cause: the balun was fitted to a 70 ohm + 146 fF load a side; the LNA gate is about
+  21 - j407 ohm (160 fF) a side at tt, so the secondary is less damped, the input's real part
+  is 35 to 45 ohm and its reactance steep: a 10% change of ctune moves the match by 4 dB.
+  Adding capacitance across the secondary, or taking it away (a smaller M1), only narrows it
+  (a scan of +-40 fF a side: -5.9 and -6.3 dB worst).
+- Fix: ctune 14.4 um x 14.4 um (313 fF), the size that holds S11 <= -8 dB at the four corners
+  (ss_cold -8.15 dB, ff_cold -10.5 dB) and at 27 C with the MIM at +-10% (-8.1, -8.8 dB); the
+  crossings stay over -7 dB (ff transistors with +10% MIM, cold: -7.26 dB; ss with -10% MIM,
+  hot: -7.76 dB). A damping rppd across the secondary was tried: 20 kohm gives -8.5 dB at every
+  corner and crossing, and 6 kohm -9.8 dB, but they cost 0.26 and 0.9 dB of NF; not fitted, since
+  the hot crossings' NF (4.6 dB) is then the nearer limit.
+
+### Bench slips
+- `save` before `.noise` in rx_noise: "no data saved for Noise analysis". Fix: no save list in
+  that deck (its vectors are few).
+- `{vdd}` is not expanded inside `.control`: power is taken as the mean of v(vdd) i(Vdd).
+- `meas ... when ... cross=LAST` with no crossing prints an error ("out of interval"), which
+  voids a sign-off run. Fix: settling from the vectors (the last sample outside the band).
+- Two `signoff sim` runs of the same bench at once: the second empties the first's run folder,
+  and the first prints nothing. Fix: one sign-off run per bench at a time.
+
+### Model caveat: the kit's RF parameter set raises the NF
+- Symptom: with the same devices in the kit's RF mode (rfmode=1 on M1 and M2: gate resistance,
+  non-quasi-static channel, substrate network) the gate of the 96 um device reads
+  50 - j388 ohm instead of 21 - j407 ohm, and rx_noise gives 4.37 dB at tt and 5.02 dB at ss_hot
+  against 3.1 and 3.9 dB (rx_ac: S11 -15.2 dB, gain 23.8 dB at tt).
+- Cause: most of it is the model's lumped gate resistance (rgo = 40 ohm, not divided among the
+  24 fingers: a bare device shows 43 ohm in series with its gate); the drawn 4 um, doubly
+  contacted fingers would give a few ohm. The LNA uses sg13_lv_nmos as specified (rfmode=0),
+  which has no gate resistance and is what the layout extraction gives.
+- Fix: none in the circuit; the figure is recorded as a risk on the NF budget (spec 5.5 dB).
+
+## botla_seq and its d_cosim harness: failures on the way
+
+Each entry: symptom, cause, fix.
+
+### 1. A second transient in one deck ran without the sequencer
+- Symptom: a deck with two `tran` runs (9-ones pattern, then `reset` and the 8-ones pattern) printed
+  "This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator
+  input counts: 4/0". Every sequencer output stayed at 0 in the second run.
+- Cause: ivlng starts the Icarus simulation once in each ngspice process, and Icarus time cannot go
+  back to 0.
+- Fix: one transient with two tests. Start at 100 ns with a cmp stand-in of 9 ones, start again at
+  2115 ns with 8 ones. The same run also shows that done and pass hold between the tests and that
+  the second start clears them.
+
+### 2. Wall time from `date` lost its fraction
+- Symptom: `set t0 = \`date +%s.%N\`` in the deck's control section gave whole seconds. `date +%N`
+  gave an empty string.
+- Cause: ngspice's backquote substitution drops the `%N` part of the command's output (seen with
+  ngspice 45 here; the shell itself prints the nanoseconds).
+- Fix: `cat /proc/uptime` through backquotes (10 ms resolution). run_s is the difference of two
+  readings around `tran`.
+
+### 3. Cost of a 2 us transient at TMAX = 20 ps (a finding for the whole-chain budget)
+- Seen at tt, wall time of one ngspice process:
+  - d_cosim harness with its 9 buffers alone, first trial of benches/seq_cosim.sp through signoff
+    (`tran 20p 2u`): 99 s (105071 timepoints).
+  - The next two are scratch decks made from signoff's run deck of that bench, run directly, wall
+    time from /proc/uptime.
+  - The same with a 2.44 GHz sine through 50 ohm into 4 sg13_lv_nmos (10/0.13 um, ng = 4, 300 ohm
+    drain loads): 131 s (105071 timepoints, 3.0 iterations each).
+  - That sine deck with the d_cosim and its bridges taken out (buffer inputs tied low): 109 s.
+- Cause: TMAX fixes about 100 000 timepoints in 2 us. Each one costs about 1.25 ms for the 40 PSP
+  transistors here (36 in the buffers, 4 on the sine). The co-simulation adds about 20%.
+- Consequence (an estimate, not run): the whole chain has about 100 PSP devices. At this TMAX its cost
+  per step sets its time, times about 1e5 steps.
+
+## The whole chain and its benches
+
+Each entry: symptom, cause, fix.
+
+### 1. An AC search before the gain test's transient stopped the sequencer
+- Symptom: a deck that ran `ac` (for the decision-edge load search) and then `tran` printed "This
+  VVP simulation has already run and can not be reused"; the sequencer's outputs stayed at 0 and no
+  flag rose.
+- Cause: the operating point of the AC analysis already starts the co-simulated Icarus run, which
+  can run once in an ngspice process.
+- Fix: selftest_edge is a command bench (scripts/selftest_edge.tcl): the AC search is one ngspice
+  run with the test signals tied to 0 and no sequencer, and each of the two transients is a run
+  of its own.
+
+### 2. The load search stopped on "indexing a scalar"
+- Symptom: the first search on the ideal-amplifier test case (tests/cases/edge_search_amp.sp)
+  ended with "Error: indexing a scalar (g)".
+- Cause: after a one-point AC analysis, `db(...)` is a scalar, and `g[0]` is an error in ngspice.
+- Fix: compare the vector itself (`if g > target`).
+
+### 3. A resistor's instance temperature did not put the noise source at 290 K
+- Symptom: on a stand-in with a known noise figure of 3.05 dB, rx_noise printed 3.43 dB.
+- Cause: ngspice 45 takes an instance `temp=T` of a resistor as 27 C + T in .noise: `temp=16.85`
+  gave the 50 ohm source 317 K, not 290 K (seen at 27, 125 and -40 C).
+- Fix: the source resistor stays at the corner's temperature; the measure takes its own noise out
+  of the input-referred density and puts 4 k 290 K 50 ohm in its place. The stand-in then gives
+  3.046 dB.
+
+### 4. A dead chain passed the compression row
+- Symptom: a stand-in with no signal at the outputs printed `ip1db_dbm = -6`, the top of the
+  sweep, which passes a row of at least -22 dBm.
+- Cause: with the small-signal gain at minus infinity, no level compresses by 1 dB, and the bench
+  printed its "not compressed" bound.
+- Fix: rx_p1db prints no figure when the small-signal gain is not finite, so the row fails.
+
+### 5. The whole-chain transient over its run-time budget (DR13)
+- Symptom: the first whole-chain selftest at tt, on a loaded machine, ran out of its 20 minutes;
+  a 50 ns piece took 53 s.
+- Cause: about 160 PSP devices (the chain, the test blocks, the sequencer's kit buffers) at a 20 ps
+  step limit, with 3.5 Newton iterations a step at reltol = 1e-4; device evaluation is 90% of it.
+- Fix, partly: reltol = 1e-3 (ngspice's default) for this transient alone halves the iterations
+  (200 ns: 80 s against 160 s); the run now takes about 13 minutes with other runs beside it
+  (run_s is printed by each run). The 6-minute budget is not met; the time-out is 45 minutes.
