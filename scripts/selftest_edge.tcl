@@ -79,7 +79,8 @@ proc ngspice {dir deck} {
     set out [slurp $log]
     if {$code} { fail "ngspice failed on $deck: $err (see $log)" }
     foreach line [split $out \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
+        # errors void a run; warnings (a singular matrix met while gmin stepping) do not
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
             fail "ngspice on $deck: $line (see $log)"
         }
     }
