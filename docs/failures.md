@@ -168,6 +168,84 @@ Each entry: symptom, cause, fix.
 - Consequence (an estimate, not run): the whole chain has about 100 PSP devices. At this TMAX its cost
   per step sets its time, times about 1e5 steps.
 
+## Gain-test blocks (botla_injsw, botla_det, botla_comp)
+
+Each entry: symptom, cause, fix. Figures are from ngspice runs of the blocks with the kit's models
+(scratch decks during design, then the benches `injsw_ratio`, `det_read`, `comp_offset`).
+
+### botla_injsw
+
+**Transfer ratio moved 6% over the corners.** Symptom: with C1 = 60 fF, a 10 um reference switch
+and a 6 um inject switch, ratio = 4.40 (tt) to 4.68 (ff_cold), 4.36 at ss_hot, against 5.00 +- 2%.
+Cause: the MIM caps move +-10% at the cap corners (wcs at ss, bcs at ff) while the switch
+junctions and the detector's gate capacitance do not; they were about 30% of the tap. The
+reference switch's on-resistance, highest at ss_hot, moved the other path the same way.
+Fix: C1 = 79 fF (MOS parts now about 16% of the 5 C1 tap), reference switch 24 um with its small
+(inner) diffusion on inp_sw, and an inject switch of 4 um whose on-resistance loses a little
+more at ss (MIM +10%) and less at ff (MIM -10%), offsetting the MOS parasitics: 4.97 to 5.02 over
+the four corners (injsw_ratio).
+
+**The tap floated in the AC analysis at ss_cold** (ratio 52). Cause: in the inject state every
+shunt is off, so inp_sw and the taps had no DC path; the operating point put them where the
+inject switch was off. The same node would drift with leakage in a long test at 125 C. Fix: a
+50 kohm rppd from each detector input to vss (0.4% quadrature load at 2.44 GHz).
+
+### botla_det
+
+**Model range: fingers wider than 10 um.** Symptom: an 80 um PMOS in 2 fingers needed more Vsg
+than a 40 um one at the same current. Cause: the kit's MOS models are valid for W = 0.15 to 10 um
+per finger. Fix: every device has W/ng <= 10 um.
+
+**Summing-node voltage out of reach of the memory switch.** Symptom: at ss_cold the reading was
+0.35 mV and at ss_hot 57 mV, with the zero phase never settled (memory gate 0.34 V below the
+summing node at ss_cold). Cause: the summing node's zero level had been raised to 0.5 to 0.6 V
+for cascode headroom; there an NMOS switch with its gate at 1.08 V is off (2.9 Mohm at 0.6 V,
+ss_cold), and a PMOS in parallel would put a 20 pA well junction on the held gate at 125 C.
+Fix: the node rises with the tone instead of falling, its zero level is 0.34 to 0.42 V (memory
+10u/1u with 5 kohm degeneration), where the NMOS switch has a few kohm; a non-inverting switched-
+capacitor stage follows it.
+
+**NMOS output resistance loaded the summing node.** Symptom: Z(s) = 87 to 143 kohm against a
+250 kohm load; reading 8.7 mV at ss_hot. Cause: the kit's lv NMOS has an intrinsic gain of only
+12 to 25 at 0.2 to 0.3 V (gds 30 to 60 uS at 40 uA), so a plain cascode on the replica pair gave
+only a few hundred kohm. Fix: regulated cascodes (a 2.5 uA booster on each pair's drains),
+40u/1u cascodes, and cascoded PMOS mirrors: Z(s) = 182 to 211 kohm, reading 16 mV or more.
+
+**Charge-injection step of the current memory.** Symptom: the memory gate jumped +0.17 mV when
+zero fell, a 20 nA error current, half the reading. Cause: the dummy (0.3 um) was larger than half
+the switch (0.5 um), and with the 2.5 pF memory cap the zero phase was also still settling.
+Fix: half-size dummies on every switch of a held node, driven one gate delay before the switch
+opens; memory cap 0.6 pF and Vb bypass 0.49 pF so the zero phase settles within 250 ns from a
+cold start: step now under 10 uV (about 1 nA).
+
+**Comparator preamplifier coupling moved the held reference.** Symptom: vdet - vhold just
+before the decision was half of the readings' difference (det_read). Cause: the 240 um input
+pair's Cgd was multiplied by the first stage's gain onto vhold, which floats; the pair's Cgs to
+its moving tail node adds the rest. Fix: grounded-gate PMOS cascodes in the first stage and a
+0.5 pF hold cap: vhold now follows about a quarter of vdet's change. This never flips the sign of
+the decision but makes the comparator's offset count about 1.3 times (see the report).
+
+**Zero level spread and summing-node swing against the SC stage's input range.** Symptom: the
+PMOS-input OTA's tail had under 0.1 V at ss_cold when the node sat at 0.48 V. Cause: the
+non-inverting stage's input follows the summing node. Fix: 80u/0.3u input pair in 8 fingers
+(Vsg 0.49 V at ss_cold): the node can rise to about 0.49 V at ss_cold before the tail leaves
+saturation.
+
+### botla_comp
+
+**Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
+1.5 mV 3-sigma budget. Cause: a resistively loaded PMOS stage gives only V_RL/(n Vt) = 6 to 11 at
+1.08 V, so the StrongARM's latch mismatch (minimum-length cross-coupled pair) came through.
+Fix: a second static stage (total gain 22 to 77), 240 um2 first pair, 0.5 um latch devices:
+sigma 0.30 mV over 12 samples at tt.
+
+### Benches
+
+**det_read's inject amplitude was 6% low.** Symptom: read_inj / read_ref = 1.06 for +0.75 dB
+(1.19 expected). Cause: the LNA stand-ins' EMF through 150 ohm into the 100 fF next stage and the
+divider loses 6% at 2.44 GHz; the antenna pin loses almost nothing. Fix: the bench calibrates
+both pin amplitudes by an AC analysis before the transients.
+
 ## The whole chain and its benches
 
 Each entry: symptom, cause, fix.
@@ -211,3 +289,21 @@ Each entry: symptom, cause, fix.
 - Fix, partly: reltol = 1e-3 (ngspice's default) for this transient alone halves the iterations
   (200 ns: 80 s against 160 s); the run now takes about 13 minutes with other runs beside it
   (run_s is printed by each run). The 6-minute budget is not met; the time-out is 45 minutes.
+
+### 6. An ngspice warning failed the decision-edge search at tt
+- Symptom: in the first whole CI run, selftest_edge at tt stopped after the AC search with
+  "Warning: singular matrix: check node xchip.xdet.gs1"; the other corners ran.
+- Cause: in the receive state the detector's coupled gates have no DC path but through the bias
+  network that is off, and the operating point met a singular matrix while gmin stepping, which it
+  then passed; scripts/selftest_edge.tcl took every line naming a singular matrix as a failed run.
+- Fix: the script fails a run on ngspice's errors, an interrupted simulation or a timestep too small,
+  not on a warning met on the way to an operating point.
+
+### 7. ngspice's operating point fails at ss_cold
+- Symptom: at ss_cold every bench of the whole chip logs "gmin stepping failed", "source stepping
+  failed" and then "Transient op finished successfully"; at that corner rx_stab gives mu = 0.90 at
+  2.99 GHz and the gain test's readings both come out negative (the flag is still 1).
+- Cause: not found yet. A transient operating point can leave a latch or a held node where a
+  real supply ramp would not; the detector's current memory and the comparator's latch are the
+  first suspects.
+- Fix: none yet; the rows it fails stand on signoff/pending.
