@@ -64,14 +64,14 @@ logic's bench and flow are not built yet. Unmet rows stand on `signoff/pending`.
 | gain_inferred_mismatch (5 samples at tt) | <= 1.5 dB | 0.11 to 1.49 | | | | schematic |
 | no_tone (selftest_notone.pass_notone, the project's own) | 0 | 0 | | | | schematic |
 | decision_low (selftest_edge.pass_low) | 0 | 0 (1) | 0 | 0 | 0 | schematic |
-| decision_high (selftest_edge.pass_high) | 1 | not known (1) | **0** | 1 | **0** | schematic |
-| RF gain in the edge transients, low / high load (selftest_edge.gain_low_db, gain_high_db; the AC search set 12.5 / 15.5 dB) | | 10.31 / - (1) | 10.50 / 13.50 | 10.11 / 13.13 | 10.50 / 13.47 | schematic |
+| decision_high (selftest_edge.pass_high) | 1 | **0** (1) | **0** | 1 | **0** | schematic |
+| RF gain in the edge transients, low / high load (selftest_edge.gain_low_db, gain_high_db; the AC search set 12.5 / 15.5 dB) | | 10.31 / 13.31 (1) | 10.50 / 13.50 | 10.11 / 13.13 | 10.50 / 13.47 | schematic |
 | model_gain, model_agreement, sequencer_* | | not built yet | | | | |
 
 (1) In the whole run the edge bench stopped at tt on an ngspice warning that its script took for an
 error (docs/failures.md); the script was mended and the tt low-load case was run again alone in a
-clean clone (`signoff sim signoff/botla.toml selftest_edge --corner tt`); its high-load transient
-had not finished when these figures were written.
+clean clone (`signoff sim signoff/botla.toml selftest_edge --corner tt`): low load flag 0, high load
+flag 0 at 13.31 dB in the transient.
 
 Beside the rows, at tt: passive gain from the pin to the LNA gates 18.3 dB and LNA gain 7.5 dB
 (rx_ac, DR1); M1 and M2 keep 0.25 V and 0.26 V of Vds - Vdsat, 0.12 V and 0.23 V at ss_hot
