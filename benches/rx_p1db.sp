@@ -3,8 +3,9 @@
 * The chain botla_rx in receive mode, each LNA output loaded by its next stage (100 fF), driven
 * at the antenna pin by a 50 ohm source with a 2.44 GHz sine of EMF amplitude
 * Vemf = sqrt(8 * 50 ohm * Pav): Pav is the available power, stepped from -40 to -6 dBm in
-* 2 dB steps. Each level is one transient from the operating point, 51 cycles long (5 ps
-* steps); the 2.44 GHz Fourier term of Voutp - Voutn is taken over the last 24 whole cycles
+* 2 dB steps. Each level is one transient from the operating point, 51 cycles long, under the
+* integration of every tone-carrying bench (benches/tone_step.inc); the 2.44 GHz Fourier term
+* of Voutp - Voutn is taken over the last 24 whole cycles
 * (cycles 25 to 49), as A = sqrt(a^2 + b^2), a, b = (2/Tw) integral of v cos, v sin.
 * G(Pav) = 20 log10(A / Vemf); the small-signal value G0 is G at -40 dBm. Figure: ip1db_dbm,
 * the Pav where G first falls 1 dB below G0, linearly interpolated between levels (printed as
@@ -29,6 +30,7 @@ Cnn outn 0 100f
 .control
 set num_threads=1
 save v(outp) v(outn)
+.include tone_step.inc
 let fr = 2.44e9
 let tc = 1 / fr
 let t1 = 25 * tc
@@ -41,7 +43,7 @@ while k < 18
   let pl = levels[k]
   alterparam pav_dbm = $&pl
   reset
-  tran 5p $&tstop 0 5p
+  tran $tone_step $&tstop 0 $tone_step
   let vd = v(outp) - v(outn)
   let vc = vd * cos(2 * pi * fr * time)
   let vs = vd * sin(2 * pi * fr * time)

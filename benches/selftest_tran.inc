@@ -1,13 +1,11 @@
 * selftest_tran.inc: the transient of a whole-chain gain-test run and its waveform table.
-* TMAX 20 ps is 20 points a cycle of 2.44 GHz; the run stops 1.9 us after reset, past the flag
-* (start at 50 ns + 58 cycles = 1.86 us). The table goes to the file named by the variable
-* 'table' (set before this is sourced); scripts/selftest_post.tcl reads it.
+* The integration is benches/tone_step.inc (trap, 10 ps), the one the row tran_accuracy checks
+* against AC; the run stops 1.9 us after reset, past the flag (start at 50 ns + 58 cycles =
+* 1.86 us). The table goes to the file named by the variable 'table' (set before this is sourced); scripts/selftest_post.tcl reads it.
 save v(start) v(zero) v(sel_ref) v(sel_inj) v(hold) v(cmp_clk) v(done) v(pass) v(ant) v(outp) v(outn) v(xchip.vdet) v(xchip.vhold)
-* reltol 1e-3 (ngspice's default) for this run alone: at the configuration's 1e-4 the whole chain
-* took twice the Newton iterations for the same time points (scratch runs of 200 ns at tt).
-option reltol=1e-3
+.include tone_step.inc
 set t0 = `cat /proc/uptime`
-tran 20p 1.9u 0 20p
+tran $tone_step 1.9u 0 $tone_step
 set t1 = `cat /proc/uptime`
 let run_s = $t1 - $t0
 echo "run_s = $&run_s"

@@ -1,7 +1,7 @@
 Design review cases held for the plan
 =====================================
 
-Cases read from the plan and the specification after the first review (docs/review.md lists the
+Cases read from the plan and the specification after the first review (doc/review.md lists the
 first review's findings DR1 to DR13 and the runs that answer them). Each case below held for the
 plan as written; what the design now does about it, and the run that shows it, follow each.
 

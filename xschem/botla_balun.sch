@@ -133,7 +133,7 @@ T {4. Winding R for Q = 10.0 at the terminals: wL/10 = 11.9 ohm (L2), 11.8 ohm (
 T {   tc1 = 3.8e-3/K on every winding R: TopMetal2 sheet-resistance temperature coefficient TC1RSTM2 = 3800 ppm/K, kit process specification} -1400 -1214 0 0 0.22 0.22 {}
 T {   ($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, section 2.13). Winding R is +37% at 125 C, -25% at -40 C; substrate R is held constant.} -1400 -1192 0 0 0.22 0.22 {}
 T {5. Phase. Capacitive coupling from the primary into these capacitive loads arrives in phase with the secondary's differential voltage: it tilts the magnitudes and turns} -1400 -1170 0 0 0.22 0.22 {}
-T {   the phase only about 1 deg per dB of imbalance (first fit, docs/failures-balun.md). The phase comes from the in-phase (resistive) current of the lossy} -1400 -1148 0 0 0.22 0.22 {}
+T {   the phase only about 1 deg per dB of imbalance (first fit, doc/failures.md). The phase comes from the in-phase (resistive) current of the lossy} -1400 -1148 0 0 0.22 0.22 {}
 T {   substrate path at the s3 end, which carries the extra routing that brings the ports together (the paper's reason for its 5 to 6 deg): Cox_s3 = 81.2 fF} -1400 -1126 0 0 0.22 0.22 {}
 T {   against 20 fF at s4, both through 1.5 kohm. The unequal inter-winding C (CC3 = 10 fF at s3, CC4 = 17.6 fF at s4) then sets |V3| = |V4| at 185.0 deg.} -1400 -1104 0 0 0.22 0.22 {}
 T {6. Substrate: Cox to each terminal, Rsub || Csub to sub; Csub = rho eps_si / Rsub = 52.7 ps / Rsub, rho = 50 ohm cm (RSBLK, same specification).} -1400 -1082 0 0 0.22 0.22 {}

@@ -29,7 +29,7 @@ Sources: leaf cells as xschem schematics in `xschem/` (botla_balun, botla_lna, b
 botla_injsw, botla_det, botla_comp), the levels above as hand-written SPICE in `spice/botla.spice`
 (botla_rx: the receive chain; botla: the whole front end), the sequencer in `rtl/botla_seq.sv`,
 benches as plain ngspice decks in `benches/`, figure scripts in Tcl in `scripts/`. Design notes:
-`docs/review.md` (the design review's findings and the runs that answer them), `docs/failures.md`
+`doc/review.md` (the design review's findings and the runs that answer them), `doc/failures.md`
 (each design failure met, with symptom, cause and fix).
 
 ## Results
@@ -69,7 +69,7 @@ logic's bench and flow are not built yet. Unmet rows stand on `signoff/pending`.
 | model_gain, model_agreement, sequencer_* | | not built yet | | | | |
 
 (1) In the whole run the edge bench stopped at tt on an ngspice warning that its script took for an
-error (docs/failures.md); the script was mended and the tt low-load case was run again alone in a
+error (doc/failures.md); the script was mended and the tt low-load case was run again alone in a
 clean clone (`signoff sim signoff/botla.toml selftest_edge --corner tt`): low load flag 0, high load
 flag 0 at 13.31 dB in the transient.
 

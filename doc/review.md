@@ -21,7 +21,7 @@ so.
 | DR10 hold droop at fast, hot, low supply | a crossing (ff, 1.08 V, 125 C) outside CI | not run yet: it belongs to the corners stage (signoff/pending) |
 | DR11 nothing checked that a part under 14 dB fails | bench selftest_edge: an AC search sets a load across the outputs for 12.5 dB and 15.5 dB, then a whole-chain run each (rows decision_low, decision_high); the search tested on an ideal amplifier with known loads (tests/test_selftest_edge.tcl) | decision_low met at every corner (flag 0); decision_high missed at ss_hot and ff_cold: the transients read 13.5 dB where the AC search set 15.5 dB, and the flag rightly says 0 (signoff/pending); the search tests pass |
 | DR12 the balun uses up the phase budget | the balun model is fitted at 185.0 degrees (bench balun); bench rx_ac prints the chain's phase at every corner and over 20 mismatch samples | balun 185.00 deg at 2.44 GHz; the chain 180.70 to 180.72 deg at tt, 180.51 to 181.09 deg over 20 samples: inside 180 to 186 with no compensation |
-| DR13 the whole-chain bench fills the CI time | each whole-chain run prints its transient's wall time (run_s); TMAX 20 ps, the run starts from the receive-mode operating point and stops 40 ns after the flag | 880 to 1410 s a run with up to 15 runs on 8 cores: over the 6-minute budget (docs/failures.md) |
+| DR13 the whole-chain bench fills the CI time | each whole-chain run prints its transient's wall time (run_s); TMAX 20 ps, the run starts from the receive-mode operating point and stops 40 ns after the flag | 880 to 1410 s a run with up to 15 runs on 8 cores: over the 6-minute budget (doc/failures.md) |
 
 ## A second review of the plan
 
