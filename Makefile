@@ -8,7 +8,7 @@ CELLS := botla_balun botla_lna botla_bias botla_injsw botla_det botla_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQ_VVP := build/seq/botla_seq.vvp
 
-.PHONY: all netlists rtl check tests pending clean
+.PHONY: all netlists rtl layout check tests pending clean
 all: netlists rtl
 	signoff sim signoff/botla.toml selftest --corner tt
 
@@ -21,19 +21,52 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem did not write .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
+# Drawn blocks: Magic runs the block's script layout/CELL.tcl in batch in build/layout/ (writing
+# CELL.mag, its device cells and CELL.gds there), then EXTBlock, which Magic leaves out of the kit's
+# poly resistors, is added to the GDS. `make layout` builds every block whose script exists.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := botla_lna botla_bias
+LAYOUTS := $(foreach c,$(LAYOUT_CELLS),$(if $(wildcard layout/$(c).tcl),build/layout/$(c).gds))
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/$*.magic.log)"; exit 1; }
+	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $@
+
 rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/botla_seq_cosim.sv rtl/botla_seq.sv
 
 # What CI runs: the project's own tests, then signoff on each configuration, then the open items.
-check: netlists rtl
+check: netlists rtl layout
 	tclsh tests/run.tcl
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Crossings outside CI: each block's shortest bench at the corners of crossings/botla_crossings.toml,
+# and the noise figure with the LNA in the kit's RF MOS mode; doc/crossings.md is written from the logs.
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_cold_wcs ss_hot_bcs
+CROSS_BENCHES := rx_ac rx_noise rx_stab bias_startup injsw_ratio det_read comp_offset selftest
+CROSS_LOGS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log)) \
+  build/crossings/rx_noise.tt_rfmode.log build/crossings/rx_noise.ss_hot_rfmode.log
+crossings: netlists rtl
+	@rm -rf build/crossings; mkdir -p build/crossings/rf
+	cp build/xschem/*.spice build/crossings/rf/
+	sed -i 's/^\(X\S* .* sg13_lv_nmos .*\)$$/\1 rfmode=1/' build/crossings/rf/botla_lna.spice
+	$(MAKE) --no-print-directory -j4 $(CROSS_LOGS)
+	tclsh scripts/crossings_doc.tcl build/crossings > doc/crossings.md
+
+build/crossings/%.log:
+	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); cfg=crossings/botla_crossings.toml; \
+	case $$c in *_rfmode) cfg=crossings/botla_rfmode.toml; c=$${c%_rfmode};; esac; \
+	cmd="signoff sim $$cfg $$b --corner $$c --samples 0 --out build/crossings/run.$*"; \
+	echo "# command: $$cmd" > $@; $$cmd >> $@ 2>&1 || echo "# the run exited non-zero" >> $@
 
 tests:
 	tclsh tests/run.tcl
