@@ -2,7 +2,8 @@
 # unchanged in ngspice against a stand-in circuit of ideal elements (tests/cases/standin_*.spice),
 # whose answers are worked out by hand in its header. The harness lays out a run folder as signoff
 # does: build/tests/benches/CASE/benches/DECK (a header of the kit's tt models, the options,
-# .temp 27 and vdd = 1.2 V, then the deck with its title line kept as a comment) and
+# .temp 27 and vdd = 1.2 V, then the deck with its title line kept as a comment, beside the
+# benches' .inc files) and
 # build/tests/benches/CASE/spice/botla.spice (the stand-in, found by the deck's
 # `.include ../spice/botla.spice`); the balun's stand-in is put in the deck after the header.
 # An ngspice error line, a non-zero exit or a time-out is a failed run; the figures are the
@@ -105,6 +106,10 @@ proc tb_run {case deck standin {mode include} {seconds 300}} {
         set fh [open [file join $dir benches $deck] w]
         puts -nonewline $fh $text
         close $fh
+        # the benches' shared include files (the tone's integration, the tester's side)
+        foreach inc [glob -nocomplain -directory [file join $::root benches] *.inc] {
+            file copy -force $inc [file join $dir benches]
+        }
         tb_spiceinit [file join $dir benches]
     } problem]} {
         dict set result errors [list "could not lay out the run: $problem"]
@@ -316,6 +321,25 @@ set case rx_p1db_dead
 set r [tb_run $case rx_p1db.sp $tb_cases/standin_rx_dead.spice]
 tb_ran $case $r
 check "$case: no ip1db_dbm from a chain with no output" [expr {![tb_has $r ip1db_dbm]}] [dict get $r values]
+
+# ---- tran_accuracy.sp: a compressing and an expanding cubic (the AC slope is the same 5, the
+# transient term 0.68 dB under and 0.63 dB over it: both must read as a positive error), and a dead
+# chain (no figure)
+set case tran_accuracy_compress
+set r [tb_run $case tran_accuracy.sp $tb_cases/standin_tran_compress.spice]
+tb_ran $case $r
+tb_near $case $r ac_gain_db 13.9794 0.001
+tb_near $case $r tran_gain_db 13.3025 0.01
+tb_near $case $r tran_error_db 0.6769 0.01
+set expand [tb_derive standin_tran_compress.spice standin_tran_expand.spice {\) - 5000 \*} {) + 5000 *}]
+set case tran_accuracy_expand
+set r [tb_run $case tran_accuracy.sp $expand]
+tb_ran $case $r
+tb_near $case $r tran_gain_db 14.6076 0.01
+tb_near $case $r tran_error_db 0.6282 0.01
+set case tran_accuracy_dead
+set r [tb_run $case tran_accuracy.sp $tb_cases/standin_rx_dead.spice]
+check "$case: no tran_error_db from a chain with no output" [expr {![tb_has $r tran_error_db]}] [dict get $r values]
 
 # ---- bias_startup.sp: settled before the ramp's end, settling 5 us after it from below and
 # from above, and a bias that never starts

@@ -307,3 +307,27 @@ Each entry: symptom, cause, fix.
   real supply ramp would not; the detector's current memory and the comparator's latch are the
   first suspects.
 - Fix: none yet; the rows it fails stand on signoff/pending.
+
+## Corners, trustworthy runs and the drawn core
+
+### 1. Whole-chain transients read the RF gain 2 to 3 dB low (R1)
+- Symptom: the receive chain at tt with a 20 mV EMF tone read 23.93 dB in a transient under gear with
+  TMAX 20 ps against 27.11 dB in AC (pin-referred); decision_high missed because the edge transients
+  saw 13.3 dB where the AC search had set 15.5 dB.
+- Cause: gear integration damps the resonant input network (ctune, balun, gate capacitance) at 20
+  points a cycle; it is numerical, not the circuit (gear 5 ps 26.93, trap 10 ps 26.95 dB).
+- Fix: every transient that carries the tone sources benches/tone_step.inc (trap, step held to
+  10 ps, reltol 1e-3), and the row tran_accuracy runs the same lines at every corner against AC
+  (EMF-referred): 0.019 dB at tt, 0.054 dB at ss_hot, 0.005 dB at ff_cold (`signoff sim
+  signoff/botla.toml tran_accuracy --corner C`, schematic).
+
+### 2. S11 margin thin at ss_cold once its operating point was true (R7)
+- Symptom: the receive chain alone at ss_cold, from a converged operating point (scratch copy of
+  rx_ac with botla_rx only): S11 -7.12 dB at 2.48 GHz against the -7 dB row and the -8 dB budget.
+- Cause: the match is narrow (the gate damps the secondary less than the balun's 70 ohm fitting
+  load), and the 14.4 um ctune sat nearer the -10% MIM corner: ff_cold -13.7 dB, ss_cold -7.1 dB.
+- Fix: ctune 14.2 um, centred between the two cap corners: greatest S11 -9.02 / -9.07 / -12.31 /
+  -13.00 dB at ss_cold / ff_cold / tt / ss_hot in the same scratch sweep. A 20.8 kohm rppd across
+  the secondary (with ctune 14.0 um) gave -10.25 dB worst but cost 0.63 to 0.71 dB of NF (rx_noise
+  3.49 dB at tt, 4.18 dB at ss_hot, against 2.78 and 3.55): not fitted, since the LNA in the kit's
+  RF MOS mode already reads 4.41 dB at tt (crossing, crossings/botla_rfmode.toml).
