@@ -9,8 +9,11 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQ_VVP := build/seq/botla_seq.vvp
 
 .PHONY: all netlists rtl layout check tests pending clean
-all: netlists rtl
-	signoff sim signoff/botla.toml selftest --corner tt
+# The whole-chain gain test at tt; the last line says what it decided and which rows it missed.
+all: netlists rtl layout
+	@mkdir -p build
+	signoff sim signoff/botla.toml selftest --corner tt --out build/make_all 2>&1 | tee build/make_all.log
+	@tclsh scripts/make_summary.tcl build/make_all.log
 
 netlists: $(NETLISTS)
 
