@@ -9,8 +9,9 @@
 *   phase_deg    least and greatest phase(Voutp) - phase(Voutn), in 0..360 degrees (two lines)
 * Extra figures: pin_gate_db (least passive gain, antenna pin to differential gate, DR1),
 * lna_db (least LNA gain, differential gate to loaded output), and at the operating point the
-* headroom of each LNA device, Vds - Vdsat (DR2: m1a_vov_margin ...), and RL*I_D of each side
-* (rl_id_v, vdd - Voutp and vdd - Voutn). The device figures read the schematic's device names.
+* drain-source voltage of each LNA device from its nodes (DR2: m1a_vds_v = V(da), m2a_vds_v =
+* V(outp) - V(da), likewise b), and RL*I_D of each side (rl_id_v, vdd - Voutp and vdd - Voutn).
+* Node voltages only: the drawn LNA's extracted devices carry other names than the schematic's.
 
 .include ../spice/botla.spice
 
@@ -28,22 +29,20 @@ Cnn outn 0 100f
 
 .control
 set num_threads=1
-save v(ant) v(src) v(outp) v(outn) v(xchip.xrx.s3) v(xchip.xrx.s4) v(vdd)
+save v(ant) v(src) v(outp) v(outn) v(xchip.xrx.s3) v(xchip.xrx.s4) v(vdd) v(xchip.xrx.xlna.da) v(xchip.xrx.xlna.db)
 op
-let m1a = @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[vdss]
-let m1b = @n.xchip.xrx.xlna.xm1b.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm1b.nsg13_lv_nmos[vdss]
-let m2a = @n.xchip.xrx.xlna.xm2a.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm2a.nsg13_lv_nmos[vdss]
-let m2b = @n.xchip.xrx.xlna.xm2b.nsg13_lv_nmos[vds] - @n.xchip.xrx.xlna.xm2b.nsg13_lv_nmos[vdss]
+let m1a = v(xchip.xrx.xlna.da)
+let m1b = v(xchip.xrx.xlna.db)
+let m2a = v(outp) - v(xchip.xrx.xlna.da)
+let m2b = v(outn) - v(xchip.xrx.xlna.db)
 let rlp = v(vdd) - v(outp)
 let rln = v(vdd) - v(outn)
-let idm1a = 1000 * @n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos[ids]
-echo "m1a_vov_margin = $&m1a"
-echo "m1b_vov_margin = $&m1b"
-echo "m2a_vov_margin = $&m2a"
-echo "m2b_vov_margin = $&m2b"
+echo "m1a_vds_v = $&m1a"
+echo "m1b_vds_v = $&m1b"
+echo "m2a_vds_v = $&m2a"
+echo "m2b_vds_v = $&m2b"
 echo "rl_id_v = $&rlp"
 echo "rl_id_v = $&rln"
-echo "id_m1a_ma = $&idm1a"
 
 ac lin 17 2.40e9 2.48e9
 let vd = v(outp) - v(outn)

@@ -6,8 +6,13 @@
 * the source resistor's own noise (at the corner's temperature) is taken out of the input-referred
 * density e_in and 4 k 290 K 50 ohm put in its place: F = 1 + e_dut^2 / (4 k 290 K 50 ohm).
 * Figures: nf_db = greatest NF over 17 points 2.40-2.48 GHz; pin_gate_db = least passive gain
-* antenna pin to differential gate (DR1), printed beside it; nf_rl_check = the output noise of
-* RLa alone at 2.44 GHz in nV/sqrt(Hz), which shows that the rppd loads make thermal noise.
+* antenna pin to differential gate (DR1), printed beside it; rppd_noise_ratio shows that the kit's
+* poly resistors make thermal noise in .noise: a bench-side rppd (outside the chip, fed by a
+* noiseless AC current source) against an ideal 10 kohm resistor fed alike, each at the corner's
+* temperature. For a resistor R alone, onoise = sqrt(4 k T R) and the transfer is R, so
+* onoise x inoise = 4 k T whatever R is: the ratio of the two products is 1 for a thermal rppd.
+* Taken at 1 MHz, where the rppd's own capacitance turns no part of its impedance reactive (at
+* 2.44 GHz the product falls by the cosine of its phase).
 * The default sparse solver is used: KLU breaks .noise.
 
 .include ../spice/botla.spice
@@ -20,6 +25,12 @@ Xchip ant outp outn vdd 0 0 0 0 0 0 cmp vdd 0 botla
 * next stage on each LNA output
 Cnp outp 0 100f
 Cnn outn 0 100f
+
+* the thermal-noise check of the kit's rppd, apart from the chip
+Ichk1 0 nrp dc 0 ac 1
+Xrchk nrp 0 0 rppd w=0.5e-6 l=20e-6 m=1 b=0
+Ichk2 0 nri dc 0 ac 1
+Rchk nri 0 10k
 
 * The gain-test blocks (injection switch, detector, comparator) are inside the chip, in their
 * receive state: every test signal at 0, the switches open but for the shunts to vss.
@@ -37,13 +48,23 @@ setplot noise1
 * (A resistor instance's temp=T is not a way to hold it at 290 K: ngspice 45 puts it at 27 C + T.)
 let ers2 = (onoise_rs * inoise_spectrum / onoise_spectrum)^2
 let nf = 10 * log10(1 + (inoise_spectrum^2 - ers2) / (4 * 1.380649e-23 * 290 * 50))
-let rl = onoise_n.xchip.xrx.xlna.xrla.nr1
-if length(nf) = 17
-  let nfmax = vecmax(nf)
-  let rlc = 1e9 * rl[8]
-  echo "nf_db = $&nfmax"
+let ok = length(nf) = 17
+let nfmax = vecmax(nf)
+set nfm = $&nfmax
+set okv = $&ok
+* the rppd check: plots noise3 and noise5 hold the two spectra (noise2, noise4: their integrals)
+noise v(nrp) Ichk1 lin 2 1e6 2e6 1
+setplot noise3
+let prp = onoise_spectrum[0] * inoise_spectrum[0]
+set prpv = $&prp
+noise v(nri) Ichk2 lin 2 1e6 2e6 1
+setplot noise5
+let pri = onoise_spectrum[0] * inoise_spectrum[0]
+let rpr = $prpv / pri
+if $okv = 1
+  echo "nf_db = $nfm"
   echo "pin_gate_db = $ggm"
-  echo "nf_rl_check = $&rlc"
+  echo "rppd_noise_ratio = $&rpr"
 else
   echo "rx_noise: the noise sweep did not return 17 points"
 end

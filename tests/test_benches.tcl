@@ -240,8 +240,8 @@ check "balun_no_k2: a stand-in without the coupling K2 fails" [expr {![dict get 
 # ---- rx_ac.sp: gain rising (least at 2.40 GHz) and falling (least at 2.48 GHz), S11 greatest at the
 # other end, 0.5 dB imbalance of either sign, phase 175 and 185 degrees
 set ac_known {
-    rising  {gain_db 19.8567 s11_db -4.0866 phase {174.9181 175.0819} lna_db 7.8155 rl {0.40 0.45}}
-    falling {gain_db 19.8585 s11_db -4.0866 phase {184.9181 185.0819} lna_db 7.8173 rl {0.50 0.35}}
+    rising  {gain_db 19.8567 s11_db -4.0866 phase {174.9181 175.0819} lna_db 7.8155 rl {0.40 0.45} m2 {0.50 0.40}}
+    falling {gain_db 19.8585 s11_db -4.0866 phase {184.9181 185.0819} lna_db 7.8173 rl {0.50 0.35} m2 {0.40 0.50}}
 }
 dict for {c known} $ac_known {
     set case rx_ac_$c
@@ -258,11 +258,15 @@ dict for {c known} $ac_known {
     check "$case: rl_id_v printed for each side" [expr {[tb_count $r rl_id_v] == 2}]
     tb_near $case $r rl_id_v [lindex [dict get $known rl] 0] 1e-4 0 "rl_id_v = [lindex [dict get $known rl] 0] (outp)"
     tb_near $case $r rl_id_v [lindex [dict get $known rl] 1] 1e-4 1 "rl_id_v = [lindex [dict get $known rl] 1] (outn)"
+    tb_near $case $r m1a_vds_v 0.30 1e-4
+    tb_near $case $r m1b_vds_v 0.35 1e-4
+    tb_near $case $r m2a_vds_v [lindex [dict get $known m2] 0] 1e-4
+    tb_near $case $r m2b_vds_v [lindex [dict get $known m2] 1] 1e-4
 }
 set r [tb_run rx_ac_no_s3 rx_ac.sp [tb_derive standin_rx_ac_rising.spice rx_ac_no_s3.spice {\ms3\M} s3x]]
 check "rx_ac_no_s3: a stand-in without the gate node s3 fails" [expr {![dict get $r ok]}] [dict get $r errors]
-set r [tb_run rx_ac_no_m1a rx_ac.sp [tb_derive standin_rx_ac_rising.spice rx_ac_no_m1a.spice {^XM1a } {XM9a }]]
-check "rx_ac_no_m1a: a stand-in without the device M1a fails" [expr {![dict get $r ok]}] [dict get $r errors]
+set r [tb_run rx_ac_no_da rx_ac.sp [tb_derive standin_rx_ac_rising.spice rx_ac_no_da.spice {^Vda da } {Vda dx }]]
+check "rx_ac_no_da: a stand-in without the LNA's inner node da fails" [expr {![dict get $r ok]}] [dict get $r errors]
 set r [tb_run rx_ac_dead rx_ac.sp $tb_cases/standin_rx_dead.spice]
 check "rx_ac_dead: a chain with no output fails" [expr {![dict get $r ok] && ![tb_has $r gain_db]}] [dict get $r errors]
 
@@ -274,10 +278,9 @@ foreach {c nf} {rising 3.0455 falling 3.0460} {
     tb_ran $case $r
     tb_near $case $r nf_db $nf 0.002
     tb_near $case $r pin_gate_db 12.0412 0.001
-    tb_near $case $r nf_rl_check 0 1e-6
+    # the bench's own rppd against its ideal 10 kohm, both at 27 C: thermal noise, ratio 1
+    tb_near $case $r rppd_noise_ratio 1 0.01
 }
-set r [tb_run rx_noise_no_rla rx_noise.sp [tb_derive standin_rx_noise_rising.spice rx_noise_no_rla.spice {^XRLa } {XRLc }]]
-check "rx_noise_no_rla: a stand-in without the load RLa fails" [expr {![dict get $r ok]}] [dict get $r errors]
 
 # ---- rx_stab.sp: mu from known Y parameters: least at the first point, least at 1 GHz inside
 # the sweep, and a potentially unstable output (mu = 1/3)

@@ -54,28 +54,5 @@ C {lab_pin.sym} 1180 120 0 1 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 150 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 120 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {M1b: as M1a, its matched partner (separate instance, own mismatch draw).} 1260 80 0 0 0.2 0.2 {}
-T {Estimated wire loads (plain capacitors to vss, dropped once the LNA is drawn and extracted):} 1880 -420 0 0 0.25 0.25 {}
-C {capa.sym} 1900 -300 0 0 {name=Cwop m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 -330 0 0 {name=lw0a lab=outp}
-C {lab_pin.sym} 1900 -270 0 0 {name=lw0b lab=vss}
-T {Cwop 10f: outp: route to the next stage and the test divider, about 150 um of Metal3} 1940 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -190 0 0 {name=Cwon m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 -220 0 0 {name=lw1a lab=outn}
-C {lab_pin.sym} 1900 -160 0 0 {name=lw1b lab=vss}
-T {Cwon 10f: outn: as outp, its mirror} 1940 -200 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -80 0 0 {name=Cwda m=1 value=4f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 -110 0 0 {name=lw2a lab=da}
-C {lab_pin.sym} 1900 -50 0 0 {name=lw2b lab=vss}
-T {Cwda 4f: da: M1a drain to M2a source, a short strap between the two devices} 1940 -90 0 0 0.2 0.2 {}
-C {capa.sym} 1900 30 0 0 {name=Cwdb m=1 value=4f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 0 0 0 {name=lw3a lab=db}
-C {lab_pin.sym} 1900 60 0 0 {name=lw3b lab=vss}
-T {Cwdb 4f: db: as da} 1940 20 0 0 0.2 0.2 {}
-C {capa.sym} 1900 140 0 0 {name=Cwip m=1 value=6f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 110 0 0 {name=lw4a lab=inp}
-C {lab_pin.sym} 1900 170 0 0 {name=lw4b lab=vss}
-T {Cwip 6f: inp: balun secondary s3 to the M1a gate fingers, about 80 um} 1940 130 0 0 0.2 0.2 {}
-C {capa.sym} 1900 250 0 0 {name=Cwin m=1 value=6f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1900 220 0 0 {name=lw5a lab=inn}
-C {lab_pin.sym} 1900 280 0 0 {name=lw5b lab=vss}
-T {Cwin 6f: inn: as inp} 1940 240 0 0 0.2 0.2 {}
+T {Wire loads: none drawn here. The layout (layout/botla_lna.tcl) replaces the estimated wire capacitors} 1880 -420 0 0 0.25 0.25 {}
+T {that stood here; its extracted capacitance is simulated instead (parasitics "c").} 1880 -390 0 0 0.25 0.25 {}

@@ -18,8 +18,9 @@
 *   at 2.44 GHz, least 184.9181 deg at 2.40 GHz, greatest 185.0819 deg at 2.48 GHz.
 * DC: outp at 0.70 V, outn at 0.85 V: rl_id_v = vdd - V = 0.50 V, then 0.35 V.
 * Outputs are ideal sources, so the bench's loads on outp and outn do not change any answer.
-* Xlna holds kit devices named as in the real chain (XM1a ... XRLb), all terminals at vss, off
-* the signal path, so the bench's device read-outs find their devices.
+* Xlna holds the LNA's inner nodes da and db at 0.30 V and 0.35 V (its devices, named as in the
+* real chain, all terminals at vss, are off the signal path), so m1a_vds_v = 0.30, m1b_vds_v = 0.35
+* and m2a_vds_v, m2b_vds_v = V(outp) - 0.30, V(outn) - 0.35.
 .subckt botla_rx ant outp outn rx_en ibdet vdd vss
 Rin ant a1 50
 Lin a1 a2 58.052418n
@@ -45,6 +46,8 @@ Xlna vss standin_lna_probe
 .ends botla_rx
 
 .subckt standin_lna_probe vss
+Vda da vss dc 0.30
+Vdb db vss dc 0.35
 XM1a vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XM1b vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XM2a vss vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
