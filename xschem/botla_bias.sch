@@ -154,20 +154,4 @@ C {lab_pin.sym} 2220 -170 0 0 {name=l80 sig_type=std_logic lab=vg}
 T {Rrc rppd 0.5u x 40u = 21 kohm: the R of the RC into the balun centre tap} 2280 -240 0 0 0.2 0.2 {}
 T {(C is the centre-tap cap_cmim in botla_rx): filters the bias noise,} 2280 -226 0 0 0.2 0.2 {}
 T {carries no DC (gates only).} 2280 -212 0 0 0.2 0.2 {}
-T {Estimated wire loads (plain capacitors to vss, dropped once the bias is drawn and extracted):} 2800 -420 0 0 0.25 0.25 {}
-C {capa.sym} 2820 -300 0 0 {name=Cwvgi m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2820 -330 0 0 {name=lw0a lab=vgi}
-C {lab_pin.sym} 2820 -270 0 0 {name=lw0b lab=vss}
-T {Cwvgi 5f: vgi: replica gate, mirror and start-up sense, a local net} 2860 -310 0 0 0.2 0.2 {}
-C {capa.sym} 2820 -190 0 0 {name=Cwpg m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2820 -220 0 0 {name=lw1a lab=pg}
-C {lab_pin.sym} 2820 -160 0 0 {name=lw1b lab=vss}
-T {Cwpg 5f: pg: PMOS mirror gates, a local net} 2860 -200 0 0 0.2 0.2 {}
-C {capa.sym} 2820 -80 0 0 {name=Cwvg m=1 value=15f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2820 -110 0 0 {name=lw2a lab=vg}
-C {lab_pin.sym} 2820 -50 0 0 {name=lw2b lab=vss}
-T {Cwvg 15f: vg: to the balun centre tap across the block, about 200 um} 2860 -90 0 0 0.2 0.2 {}
-C {capa.sym} 2820 30 0 0 {name=Cwib m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2820 0 0 0 {name=lw3a lab=ibdet}
-C {lab_pin.sym} 2820 60 0 0 {name=lw3b lab=vss}
-T {Cwib 20f: ibdet: to the detector, about 300 um of Metal2} 2860 20 0 0 0.2 0.2 {}
+T {Wire loads: none here. The drawn layout (layout/botla_bias.tcl) is extracted with its capacitance, which stands in for them.} 2800 -420 0 0 0.25 0.25 {}

@@ -331,3 +331,68 @@ Each entry: symptom, cause, fix.
   the secondary (with ctune 14.0 um) gave -10.25 dB worst but cost 0.63 to 0.71 dB of NF (rx_noise
   3.49 dB at tt, 4.18 dB at ss_hot, against 2.78 and 3.55): not fitted, since the LNA in the kit's
   RF MOS mode already reads 4.41 dB at tt (crossing, crossings/botla_rfmode.toml).
+
+### 3. Rebuilding the LNA layout wrote an empty GDS
+- Symptom: "Failure to read entire subtree ... I/O error in writing botla_lna.gds" on a second run
+  of layout/botla_lna.tcl.
+- Cause: the script loaded the previous run's botla_lna.mag, which named device cells that had never
+  been saved.
+- Fix: the script deletes its old .mag and .gds first and saves every cell with `writeall force`.
+
+### 4. The drawn LNA detuned the chain's narrow input match
+- Symptom: with the extracted LNA and ctune 14.2 um, S11 -7.62 dB at tt and -5.67 dB at ss_cold
+  (rx_ac, `signoff sim signoff/botla.toml rx_ac --corner C` in a scratch copy with the LNA's
+  layout key), against -12.0 dB at tt on the schematic.
+- Cause: the extracted gate capacitance is about 17 fF a side against the 6 fF estimate; about
+  11.7 fF of it is Magic's gate fringe and poly over field of the kit's device (2.9 fF a 6-finger
+  unit, from extracting one bare unit).
+- Fix: the two gate buses moved apart (inp-inn coupling 4.2 to 1.9 fF: S11 -7.39 to -7.62 dB at tt,
+  too little), then ctune 13.1 um: -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold /
+  ff_cold with the extracted LNA. The NF rises with the better power match (extracted LNA, scratch
+  copy: 3.64 dB at tt, 4.38 dB at ss_hot against 2.87 and 3.64 at 14.2 um).
+
+### 5. Chain benches stopped on the extracted LNA
+- Symptom: rx_ac stopped on "no such device or model name n.xchip.xrx.xlna.xm1a.nsg13_lv_nmos";
+  rx_noise on "onoise_n.xchip.xrx.xlna.xrla.nr1 invalid".
+- Cause: extraction renumbers the devices and splits them into the drawn units.
+- Fix: rx_ac prints each LNA device's Vds from its nodes (da, db are labelled in the layout) and
+  RL I_D from the outputs; rx_noise shows that the kit's rppd makes thermal noise with a bench-side
+  rppd against an ideal resistor (rppd_noise_ratio, 1 for thermal noise) instead of reading RLa's
+  noise source. Their stand-in tests changed with them.
+
+### 6. Bias layout: the kit's via procedures refused a 0.2 um via
+- Symptom: "Via2 width must be at least 0.2um" for a 0.2 um box.
+- Cause: the kit's `sg13g2::viaN_draw` reads the box in internal units; the script ran in microns.
+- Fix: internal units around those calls.
+
+### 7. Bias layout: resistors not recognised by LVS
+- Symptom: "rppd: 0 in the layout, 3 in the schematic".
+- Cause: Magic writes the resistor body on PolyRes (128/0) and only the contact heads on GatPoly;
+  the first EXTBlock step covered only the heads.
+- Fix: layout/add_extblock.py covers the body and the heads.
+
+### 8. Bias layout: DRC on the generated devices
+- pSD.i / pSD.j: with a poly contact at one gate end only, the ring's implant came within 0.3 um of
+  the gate; fix: contacts at both ends.
+- M2.b: the generator's Via1 on the gate put the gate's Metal2 0.12 um from the drain's in narrow
+  fingers; fix: the gate leaves on Metal1 through the ring's bare side to a Via1 outside the ring.
+- M1.d: the unused gate contact's Metal1 was 0.04 um^2; fix: widened to 0.45 x 0.21 um.
+- Rppd.c (512) and EXTB.b (2) with ringed resistors: Magic merges the ring's pSD with the
+  resistor's, so EXTBlock covered the ring and its contacts; fix: resistors without rings of their
+  own, 1.5 um apart, the substrate tied by the NMOS rings about 10 um away. Left as it is: drawing
+  EXTBlock as the resistor's poly grown by 0.18 um passed DRC and LVS with rings around the
+  resistors in a scratch copy, not adopted yet.
+
+### 9. A schematic fault no longer reached the chain once the bias was drawn
+- Symptom: with the start-up slip (Msi's gate on vss) patched into xschem/botla_bias.sch, wake
+  stayed at 0.257 us, a pass.
+- Cause: once a block has its layout key, the chain simulates its extracted layout; a schematic
+  patch changes nothing.
+- Fix: the slip is now a patch of layout/botla_bias.tcl (tests/faults/
+  startup_gate_grounded_layout.patch), caught by the bias configuration's row bias_current; the
+  chain's circuit fault moved to a block still simulated from its schematic (botla_injsw: both tap
+  capacitors at C1's size, caught by injsw_ratio: 3.74 at tt).
+
+### 10. Magic in batch: findlabel fails under -dnull
+- Symptom: "The box is not in the same coordinate system as the window".
+- Fix: the script reads the device cells' .mag files for their terminals instead.
