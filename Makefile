@@ -8,9 +8,9 @@ CELLS := botla_balun botla_lna botla_bias botla_injsw botla_det botla_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQ_VVP := build/seq/botla_seq.vvp
 
-.PHONY: all netlists rtl layout check tests pending clean
+.PHONY: all netlists rtl layout extracted check tests pending clean
 # The whole-chain gain test at tt; the last line says what it decided and which rows it missed.
-all: netlists rtl layout
+all: netlists rtl layout extracted
 	@mkdir -p build
 	signoff sim signoff/botla.toml selftest --corner tt --out build/make_all 2>&1 | tee build/make_all.log
 	@tclsh scripts/make_summary.tcl build/make_all.log
@@ -38,13 +38,23 @@ build/layout/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s $@ || { echo "Magic wrote no $@ (see build/layout/$*.magic.log)"; exit 1; }
 	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $@
 
+# The drawn blocks' extracted netlists for the whole chain: Magic's extraction through each block's
+# own analog configuration (`signoff extract`), then its parallel fingers joined into m-fold
+# instances (scripts/merge_extracted.tcl); signoff/botla.toml names the results as `extracted`.
+MERGED := $(foreach c,$(LAYOUT_CELLS),$(if $(wildcard layout/$(c).tcl),build/extracted/merged/$(c).spice))
+extracted: $(MERGED)
+build/extracted/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_extracted.tcl
+	@mkdir -p build/extracted/merged
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@
+
 rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/botla_seq_cosim.sv rtl/botla_seq.sv
 
 # What CI runs: the project's own tests, then signoff on each configuration, then the open items.
-check: netlists rtl layout
+check: netlists rtl layout extracted
 	tclsh tests/run.tcl
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
