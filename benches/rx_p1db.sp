@@ -31,6 +31,10 @@ Cnn outn 0 100f
 set num_threads=1
 save v(outp) v(outn)
 .include tone_step.inc
+* 10 ps here, finer than tone_step.inc's 15 ps: the Fourier terms of a compressed, harmonic-rich
+* output need more points a cycle (tests/test_benches.tcl: at 15 ps the ideal tanh stand-in's 1 dB
+* point read 0.10 dB high, at 10 ps within 0.02 dB).
+set tone_step = 10p
 let fr = 2.44e9
 let tc = 1 / fr
 let t1 = 25 * tc
