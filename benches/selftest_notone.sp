@@ -7,6 +7,7 @@
 .include seq_cosim.inc
 .include selftest_stim.inc
 .param tone_amp=0
+.param rx_on=1
 
 .control
 set num_threads=1

@@ -172,7 +172,7 @@ proc bench {} {
         puts [format "ac_gain_%s_db = %.4f" $side $g]
         set deck [join [list "* selftest_edge: whole chain, bench load [format %.6g $r] ohm ($side)" $common \
             [inline [file join $::root benches seq_cosim.inc]] \
-            [inline [file join $::root benches selftest_stim.inc]] ".param tone_amp=20m" \
+            [inline [file join $::root benches selftest_stim.inc]] ".param tone_amp=20m" ".param rx_on=1" \
             "Rload outp outn [format %.6g $r]" \
             ".control" "set num_threads=1" "set table = edge_$side.txt" \
             [inline [file join $::root benches selftest_tran.inc]] ".endc" ".end"] \n]

@@ -12,7 +12,9 @@
 # Definitions (architecture.md, test sequence; locked rows selftest_*, detector_settle,
 # gain_inferred):
 #   v_zero   mean of vdet over the last two clock cycles before zero falls
-#   read_ref mean of vdet over the two cycles before hold rises, less v_zero
+#   t_hold   the last rise of hold before sel_inj rises (hold also rises in the zero phase to
+#            keep the zero level for the presence check; that rise is not this one)
+#   read_ref mean of vdet over the two cycles before t_hold, less v_zero
 #   read_inj mean of vdet over the two cycles before sel_inj falls, less v_zero
 #   inferred_db    20 log10(5 sqrt(read_inj / read_ref))
 #   rf_gain_db     20 log10(|F(outp - outn)| / |F(ant)|) at f, F the Fourier term over the
@@ -21,7 +23,10 @@
 #   settle_us      from sel_inj rising until vdet stays within 2% of read_inj about the value
 #                  at the end of the inject phase
 #   flag_us        from start rising to done rising; pass_flag = pass at done's rise
-#   vdiff_*_mv     vdet - vhold 0.5 ns before each comparator clock rise
+#   vdiff_*_mv     vdet - vhold 0.5 ns before each comparator clock rise after sel_inj rises
+#   hold_step_mv   |vhold 0.5 ns before the last comparator clock rise less the mean of vhold
+#                  over the two cycles before t_hold|: the held reference's change from hold's
+#                  rise to the last decision (switch injection, droop, comparator disturbance)
 # A missing file, a missing column, an unparsed line or a sequence that never reaches its
 # phases is an error (exit 1): a run that can't be judged is never a pass.
 
@@ -164,11 +169,16 @@ proc selftest::analyse {path vdd {tone 1}} {
     set r [dict create]
     set t_start [first_crossing $t $sig(start) $half 1 start]
     if {$t_start eq ""} { fail "$path: start never rises" }
-    foreach {key name dir} {t_zero_end zero -1 t_hold hold 1 t_inj sel_inj 1 t_inj_end sel_inj -1 t_done done 1} {
+    foreach {key name dir} {t_zero_end zero -1 t_inj sel_inj 1 t_inj_end sel_inj -1 t_done done 1} {
         set x [first_crossing $t $sig($name) $half $dir $name]
         if {$x eq "" || $x < $t_start} { fail "$path: $name never [expr {$dir > 0 ? "rises" : "falls"}] after start" }
         set ev($key) $x
     }
+    set ev(t_hold) ""
+    foreach x [crossings $t $sig(hold) $half 1] {
+        if {$x > $t_start && $x < $ev(t_inj)} { set ev(t_hold) $x }
+    }
+    if {$ev(t_hold) eq ""} { fail "$path: hold never rises between start and sel_inj" }
     set clk_rises [list]
     foreach x [crossings $t $sig(cmp_clk) $half 1] { if {$x > $ev(t_inj)} { lappend clk_rises $x } }
     if {[llength $clk_rises] == 0} { fail "$path: the comparator is never clocked" }
@@ -220,6 +230,9 @@ proc selftest::analyse {path vdd {tone 1}} {
         puts "note: a reading is not positive (ref [format %.3g $read_ref] V, inject [format %.3g $read_inj] V): no inferred gain"
     }
     # vdet - vhold just before each decision (DR9), and the votes seen.
+    set v_held [mean $t $sig(vhold) [expr {$ev(t_hold) - $w}] $ev(t_hold)]
+    set t_lastdec [expr {[lindex $clk_rises end] - 0.5e-9}]
+    dict set r hold_step_mv [expr {abs([value_at $t $sig(vhold) $t_lastdec] - $v_held) * 1e3}]
     set dmin ""
     set dmax ""
     foreach x $clk_rises {
@@ -247,7 +260,7 @@ proc selftest::main {argv} {
     set all {pass_flag pass_flag flag_us flag_us settle_us settle_us gain_error_db gain_error_db
              v_zero v_zero read_ref_mv read_ref_mv read_inj_mv read_inj_mv inferred_db inferred_db
              rf_gain_db rf_gain_db ant_mv ant_mv vdiff_min_mv vdiff_min_mv vdiff_max_mv vdiff_max_mv
-             decisions decisions}
+             hold_step_mv hold_step_mv decisions decisions}
     if {$argv eq "notone"} {
         set r [analyse [file join $dir notone.txt] $vdd 0]
         show $r {pass_notone pass_flag flag_notone_us flag_us read_ref_notone_mv read_ref_mv read_inj_notone_mv read_inj_mv}

@@ -31,6 +31,20 @@ check "droop: vdiff max is the last decision" [near [dict get $f vdiff_max_mv] 6
 lassign [case_figures $post $cases/selftest_creep.txt] code f
 check "creep: vdiff min is the last decision" [near [dict get $f vdiff_min_mv] 58.095 0.02]
 check "creep: vdiff max is the first decision" [near [dict get $f vdiff_max_mv] 59.032 0.02]
+# hold step: vhold 0.5 ns before the last decision (1752.625 ns) against its mean over the two
+# cycles before hold rises (800 ns): 2 mV/us over 952.6 ns = 1.905 mV, a magnitude in both signs
+check "creep: hold step 1.905 mV" [near [dict get $f hold_step_mv] 1.905 0.01]
+lassign [case_figures $post $cases/selftest_fail_droop.txt] code f
+check "droop: hold step 1.905 mV" [near [dict get $f hold_step_mv] 1.905 0.01]
+lassign [case_figures $post $cases/selftest_nominal.txt] code f
+check "nominal: hold step 0" [near [dict get $f hold_step_mv] 0 0.001]
+# hold rises twice (zero-phase hold for the presence check, then the reference hold): the
+# reference is read before the last rise, and the hold step counts from it
+lassign [case_figures $post $cases/selftest_zhold.txt] code f
+check "zhold runs" [expr {$code == 0}]
+check "zhold: reference read before the last hold rise, 20 mV" [near [dict get $f read_ref_mv] 20 0.05]
+check "zhold: hold step 0" [near [dict get $f hold_step_mv] 0 0.001]
+check "zhold: inferred gain 20 dB" [near [dict get $f inferred_db] 20 0.01]
 lassign [case_figures $post $cases/selftest_negative.txt] code f
 check "falling readings give no gain error" [expr {![dict exists $f gain_error_db] && [near [dict get $f read_ref_mv] -20 0.05]}]
 # Missing and garbled inputs must fail.

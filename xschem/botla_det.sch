@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {botla_det: replica-referenced square-law power detector with offset-current memory, RC filter, x4 switched-capacitor gain stage and hold.} 0 -400 0 0 0.3 0.3 {}
+T {botla_det: replica-referenced square-law power detector with offset-current memory, RC filter, switched-capacitor gain stage (about x5), hold and no-tone margin.} 0 -400 0 0 0.3 0.3 {}
 T {Signal pair MS1/MS2 and replica pair MR1/MR2 take their gates through equal unit caps Cu into equal gate loads (DR5). I_sig comes into s through a cascoded PMOS mirror,} 0 -360 0 0 0.3 0.3 {}
 T {I_rep leaves s through a regulated cascode, so only I_sig - I_rep (plus the fixed I_B) reaches the summing node s (DR4). In the zero phase MM is diode-connected at s and} 0 -320 0 0 0.3 0.3 {}
-T {stores I_sig - I_rep + I_B - V(s)/RL on CM, so the mismatch offset current never reaches the load; only the tone's change flows in RL. The SC stage is reset in the zero phase.} 0 -280 0 0 0.3 0.3 {}
-T {vdet = vf through a dummy switch onto CD, vhold = vf through the hold switch onto CH = CD (DR9). en = 0: every current off.} 0 -240 0 0 0.3 0.3 {}
+T {stores I_sig - I_rep + I_B - V(s)/RL on CM, so the mismatch offset current never reaches the load; only the tone's change flows in RL. The SC stage is reset in the zero phase (memory and reset switches are transmission gates: V(s) is 0.42 to 0.49 V).} 0 -280 0 0 0.3 0.3 {}
+T {vdet = vf through an always-on transmission gate onto CD, vhold = vf through the hold transmission gate onto CH = CD (DR9, R4); CK kicks the held zero level up about 6 mV when zero falls (R5). en = 0: every current off, every node clamped (R2).} 0 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=inp_sw}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=inn_sw}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=en}
@@ -49,13 +49,13 @@ C {lab_pin.sym} 1420 350 0 0 {name=l17 sig_type=std_logic lab=zz}
 C {lab_pin.sym} 1380 320 0 0 {name=l18 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1420 290 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 320 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {IZ2P: zero buffer stage 2, minimum size; zz drives the memory and reset switches one gate delay after zb, so each dummy closes first} 1700 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=IZ2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {IZ2P: zz = nand(zb, en), minimum size: zz drives the memory and reset switches one gate delay after zb, so each dummy closes first; with en = 0, zz = 1 closes them, so gm = s and x = vf have a DC path while the detector is off (R2)} 1700 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=IZ2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l21 sig_type=std_logic lab=zz}
 C {lab_pin.sym} -20 480 0 0 {name=l22 sig_type=std_logic lab=zb}
-C {lab_pin.sym} 20 510 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 510 0 0 {name=l23 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 20 480 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {IZ2N: zero buffer stage 2 pull-down, minimum size} 300 460 0 0 0.2 0.2 {}
+T {IZ2N: NAND pull-down (zb), 1u for the 2-high stack} 300 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=IH1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l25 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 1380 480 0 0 {name=l26 sig_type=std_logic lab=hold}
@@ -105,46 +105,20 @@ C {lab_pin.sym} 1380 1120 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 1090 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1120 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {MPVB: 4u/1u = 1/2 of MPD: 10 uA into the Vb replica} 1700 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MNVBC l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l57 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 1280 0 0 {name=l58 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 20 1310 0 0 {name=l59 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 20 1280 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {MNVBC: cascode of the Vb replica, 5u/0.13u, gate vcn: puts the replica at the pairs' drain voltage so its current density matches theirs} 300 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MNVB l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1250 0 0 {name=l61 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1420 1250 0 0 {name=l61 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 1280 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 1310 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1280 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {MNVB: replica of a square-law device at half width (10u/0.3u at 10 uA), cascoded diode: sets Vb so each pair device carries about 25 uA} 1700 1260 0 0 0.2 0.2 {}
+T {MNVB: replica of a square-law device at half width (10u/0.3u at 10 uA), diode-connected: sets Vb so each pair device carries about 25 uA; its drain at Vb instead of the pairs' 0.2 V shifts that current by a few %, common to both readings (a cascoded replica collapsed into triode at tt and pushed Vb up at every corner)} 1700 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=CVB model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1410 0 0 {name=l65 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 0 1470 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {CVB: 0.49 pF on Vb: an RF ground for the four gate-bias resistors (130 ohm at 2.44 GHz) and still charged within 20 ns at enable} 300 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=MPCN l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1470 0 0 {name=l67 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1380 1440 0 0 {name=l68 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1420 1410 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 1440 0 0 {name=l70 sig_type=std_logic lab=vdd}
-T {MPCN: 2u/1u: 5 uA for the NMOS cascode bias} 1700 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNCN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l71 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -20 1600 0 0 {name=l72 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 20 1630 0 0 {name=l73 sig_type=std_logic lab=ycn}
-C {lab_pin.sym} 20 1600 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {MNCN: replica of the 40u/1u cascodes at 1/8 of their current (5u/1u at 5 uA)} 300 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1600 0 0 {name=RCN w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1570 0 0 {name=l75 sig_type=std_logic lab=ycn}
-C {lab_pin.sym} 1400 1630 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {RCN: 36 kohm rppd: its 0.18 V drop under the replica sets the pairs' drain voltage to about 0.18 V, above their 0.1 to 0.16 V saturation voltage} 1700 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CCN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 0 {name=l77 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 0 1790 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {CCN: 0.15 pF decoupling of vcn} 300 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1760 0 0 {name=RCP w=0.5u l=173u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1760 0 0 {name=RCP w=0.5u l=290u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1730 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 1790 0 0 {name=l80 sig_type=std_logic lab=ycp}
-T {RCP: 88 kohm rppd: 0.22 V drop from vdd, the saturation headroom left for the PMOS mirror devices MP1, MP2, MPB} 1700 1740 0 0 0.2 0.2 {}
+T {RCP: 148 kohm rppd: its drop with MPCP's Vsg sets vcp, the PMOS cascodes' gate, so that MP1, MP2 and MPB keep their saturation margins} 1700 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPCP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l81 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -20 1920 0 0 {name=l82 sig_type=std_logic lab=vcp}
@@ -157,22 +131,6 @@ C {lab_pin.sym} 1380 1920 0 0 {name=l86 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 1950 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1920 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {MNCP: 2.5u/0.3u with gate Vb: the 2.5 uA sink of the vcp branch (1/8 of a pair device)} 1700 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MPCM l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2110 0 0 {name=l89 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} -20 2080 0 0 {name=l90 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 20 2050 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 2080 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {MPCM: 1u/1u: 2.5 uA for the memory-cascode bias} 300 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2080 0 0 {name=MNCM l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 2050 0 0 {name=l93 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1380 2080 0 0 {name=l94 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1420 2110 0 0 {name=l95 sig_type=std_logic lab=ycm}
-C {lab_pin.sym} 1420 2080 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {MNCM: replica of the memory cascode MMC at 1/4 of its current (2u/1u at 2.5 uA)} 1700 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=RCM w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2210 0 0 {name=l97 sig_type=std_logic lab=ycm}
-C {lab_pin.sym} 0 2270 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {RCM: 62 kohm rppd: 0.15 V drop puts the memory drain dm near 0.21 V, just above MM's saturation (source at 0.06 V)} 300 2220 0 0 0.2 0.2 {}
 T {input coupling: unit caps Cu, bottom plate on the input side} 1400 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CS1A model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l99 sig_type=std_logic lab=gs1}
@@ -255,31 +213,31 @@ C {lab_pin.sym} -20 3840 0 0 {name=l140 sig_type=std_logic lab=gr2}
 C {lab_pin.sym} 20 3870 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3840 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {MR2: replica device, equal to MS1} 300 3820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3840 0 0 {name=MCS l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3840 0 0 {name=MCS l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3810 0 0 {name=l143 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1380 3840 0 0 {name=l144 sig_type=std_logic lab=vgcs}
 C {lab_pin.sym} 1420 3870 0 0 {name=l145 sig_type=std_logic lab=ys}
 C {lab_pin.sym} 1420 3840 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {MCS: signal cascode 40u/1u (4 fingers): L = 1 um for intrinsic gain about 25; regulated like MCR so both pairs see the same drain voltage} 1700 3820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MCR l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCS: signal cascode 80u/1u (8 fingers): L = 1 um for intrinsic gain about 25, width for about 0.09 V saturation voltage; regulated like MCR so both pairs see the same drain voltage} 1700 3820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MCR l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 0 {name=l147 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4000 0 0 {name=l148 sig_type=std_logic lab=vgcr}
 C {lab_pin.sym} 20 4030 0 0 {name=l149 sig_type=std_logic lab=yr}
 C {lab_pin.sym} 20 4000 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {MCR: replica cascode at s, 40u/1u: with the booster its output resistance at s is several Mohm, above the 250 kohm load} 300 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4000 0 0 {name=MBS l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCR: replica cascode at s, 80u/1u: with the booster its output resistance at s is several Mohm, above the 250 kohm load} 300 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4000 0 0 {name=MBS l=0.5u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3970 0 0 {name=l151 sig_type=std_logic lab=vgcs}
 C {lab_pin.sym} 1380 4000 0 0 {name=l152 sig_type=std_logic lab=ys}
 C {lab_pin.sym} 1420 4030 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 4000 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {MBS: booster of MCS: 10u/0.5u at 2.5 uA in weak inversion; holds ys at its Vgs (0.17 to 0.31 V over corners)} 1700 3980 0 0 0.2 0.2 {}
+T {MBS: booster of MCS: 7u/0.5u at 2.5 uA in weak inversion; holds ys at its Vgs (0.20 V hot to 0.32 V cold), above the pairs' saturation voltage at ss_hot and under V(s) by at least 0.13 V at ss_cold} 1700 3980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MBSL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4190 0 0 {name=l155 sig_type=std_logic lab=vgcs}
 C {lab_pin.sym} -20 4160 0 0 {name=l156 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 4130 0 0 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4160 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {MBSL: 2.5 uA current-source load of the booster (1u/1u from pb)} 300 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4160 0 0 {name=MBR l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4160 0 0 {name=MBR l=0.5u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 4130 0 0 {name=l159 sig_type=std_logic lab=vgcr}
 C {lab_pin.sym} 1380 4160 0 0 {name=l160 sig_type=std_logic lab=yr}
 C {lab_pin.sym} 1420 4190 0 0 {name=l161 sig_type=std_logic lab=vss}
@@ -291,25 +249,25 @@ C {lab_pin.sym} -20 4320 0 0 {name=l164 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 4290 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4320 0 0 {name=l166 sig_type=std_logic lab=vdd}
 T {MBRL: load of MBR, equal to MBSL} 300 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4320 0 0 {name=MP1 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4320 0 0 {name=MP1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4350 0 0 {name=l167 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} 1380 4320 0 0 {name=l168 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1420 4290 0 0 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4320 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {MP1: top of the cascoded PMOS diode that takes I_sig (about 50 uA): 32u/1u, 4 fingers} 1700 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4480 0 0 {name=MP1C l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: top of the cascoded PMOS diode that takes I_sig (about 50 uA): 16u/1u, 2 fingers: moderate-to-strong inversion, so its Vsg exceeds its own and MP1C's saturation voltages with room for vcp's spread over corners} 1700 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4480 0 0 {name=MP1C l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4510 0 0 {name=l171 sig_type=std_logic lab=ds}
 C {lab_pin.sym} -20 4480 0 0 {name=l172 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4450 0 0 {name=l173 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} 20 4480 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {MP1C: cascode of MP1, 16u/0.5u: gives MP1 and MP2 equal drain voltages} 300 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4480 0 0 {name=MP2 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1C: cascode of MP1, 32u/0.5u (8 fingers): low saturation voltage; gives MP1 and MP2 equal drain voltages} 300 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4480 0 0 {name=MP2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4510 0 0 {name=l175 sig_type=std_logic lab=dp2}
 C {lab_pin.sym} 1380 4480 0 0 {name=l176 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1420 4450 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4480 0 0 {name=l178 sig_type=std_logic lab=vdd}
-T {MP2: mirror of MP1 into s (1:1), 32u/1u} 1700 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4640 0 0 {name=MP2C l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: mirror of MP1 into s (1:1), 16u/1u} 1700 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4640 0 0 {name=MP2C l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4670 0 0 {name=l179 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4640 0 0 {name=l180 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4610 0 0 {name=l181 sig_type=std_logic lab=dp2}
@@ -321,29 +279,23 @@ C {lab_pin.sym} 1380 4640 0 0 {name=l184 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 4610 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4640 0 0 {name=l186 sig_type=std_logic lab=vdd}
 T {MPB: I_B = 12 uA into s (4.8u/1u from pb): lets the memory absorb an offset of either sign up to +-10 uA} 1700 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPBC l=0.5u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPBC l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4830 0 0 {name=l187 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4800 0 0 {name=l188 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4770 0 0 {name=l189 sig_type=std_logic lab=dpb}
 C {lab_pin.sym} 20 4800 0 0 {name=l190 sig_type=std_logic lab=vdd}
-T {MPBC: cascode of MPB} 300 4780 0 0 0.2 0.2 {}
+T {MPBC: cascode of MPB, 16u/0.5u: its low Vsg leaves MPB saturated} 300 4780 0 0 0.2 0.2 {}
 T {current memory at s (cascoded, degenerated NMOS, gate held on cm)} 1400 4800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4960 0 0 {name=MM l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4930 0 0 {name=l191 sig_type=std_logic lab=dm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4960 0 0 {name=MM l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4930 0 0 {name=l191 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4960 0 0 {name=l192 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 20 4990 0 0 {name=l193 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 20 4960 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {MM: current memory, 10u/1u at about 10 uA with 5 kohm degeneration: gm about 0.1 mS makes the zero phase settle (tau about 10 ns) while V(s) stays 0.34 to 0.42 V, where the NMOS switch still conducts at 1.08 V} 300 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4960 0 0 {name=MMC l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 4930 0 0 {name=l195 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1380 4960 0 0 {name=l196 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1420 4990 0 0 {name=l197 sig_type=std_logic lab=dm}
-C {lab_pin.sym} 1420 4960 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {MMC: memory cascode 10u/1u: keeps the memory from loading s} 1700 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RSM w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MM: current memory, 4u/2u at about 10 uA with 4.1 kohm degeneration, its drain on s: in the zero phase it is diode-connected (Vds = Vgs, always saturated), and its Vgs with RSM's drop sets V(s) at 0.43 to 0.45 V, 0.12 to 0.25 V above yr, over the replica cascode's saturation (R9), low enough for the OTA's tail at 1.08 V; L = 2 um for output resistance, which parallels RL equally in both readings} 300 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RSM w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5090 0 0 {name=l199 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 0 5150 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {RSM: 5.2 kohm rppd degeneration of MM: doubles its output resistance and halves the charge-injection current step} 300 5100 0 0 0.2 0.2 {}
+T {RSM: 4.1 kohm rppd (0.5 x 8 um) degeneration of MM: raises its output resistance and lowers the charge-injection current step} 300 5100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 5120 0 0 {name=CM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 5090 0 0 {name=l201 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 1400 5150 0 0 {name=l202 sig_type=std_logic lab=vss}
@@ -366,24 +318,24 @@ C {lab_pin.sym} 1400 5410 0 0 {name=l211 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1400 5470 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {RL: load 250 kohm (rppd 0.5 x 490 um): I_sig - I_rep change of 40 to 80 nA at the threshold gives 8 to 20 mV at s; with about 0.2 pF at s the pole is 36 to 52 ns} 1700 5420 0 0 0.2 0.2 {}
 T {non-inverting switched-capacitor amplifier, gain 1 + C1/C2, PMOS-input OTA} 0 5600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5600 0 0 {name=MAT l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5600 0 0 {name=MAT l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5630 0 0 {name=l213 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1380 5600 0 0 {name=l214 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 5570 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 5600 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {MAT: OTA tail 20u/1u (2 fingers), 50 uA from pb} 1700 5580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5760 0 0 {name=MA1 l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MAT: OTA tail 80u/4u (8 fingers), 50 uA from pb (the W/L of 20u/1u), L = 4 um for a lower saturation voltage} 1700 5580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5760 0 0 {name=MA1 l=0.3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5790 0 0 {name=l217 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 5760 0 0 {name=l218 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 5730 0 0 {name=l219 sig_type=std_logic lab=tl}
-C {lab_pin.sym} 20 5760 0 0 {name=l220 sig_type=std_logic lab=vdd}
-T {MA1: OTA + input (s), 80u/0.3u in 8 fingers: weak inversion keeps Vsg near 0.49 V at ss_cold so the tail has headroom with s up to 0.49 V} 300 5740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5760 0 0 {name=MA2 l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5760 0 0 {name=l220 sig_type=std_logic lab=tl}
+T {MA1: OTA + input (s), 160u/0.3u in 16 fingers, n-well tied to its source tl (no body effect): weak inversion keeps Vsg low so the tail stays saturated with s at 0.45 V and 1.08 V} 300 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5760 0 0 {name=MA2 l=0.3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5790 0 0 {name=l221 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 1380 5760 0 0 {name=l222 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 5730 0 0 {name=l223 sig_type=std_logic lab=tl}
-C {lab_pin.sym} 1420 5760 0 0 {name=l224 sig_type=std_logic lab=vdd}
-T {MA2: OTA - input (x), equal to MA1} 1700 5740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 5760 0 0 {name=l224 sig_type=std_logic lab=tl}
+T {MA2: OTA - input (x), equal to MA1, n-well at tl} 1700 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5920 0 0 {name=MAN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5890 0 0 {name=l225 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 5920 0 0 {name=l226 sig_type=std_logic lab=na}
@@ -396,10 +348,10 @@ C {lab_pin.sym} 1380 5920 0 0 {name=l230 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1420 5950 0 0 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 5920 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {MAN2: NMOS mirror output, equal to MAN1} 1700 5900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6080 0 0 {name=C1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6080 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6050 0 0 {name=l233 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 6110 0 0 {name=l234 sig_type=std_logic lab=vss}
-T {C1: 0.12 pF (9 x 9 um), bottom plate on vss: gain 1 + C1/C2 = 4.1} 300 6060 0 0 0.2 0.2 {}
+T {C1: 0.26 pF (13 x 13 um), bottom plate on vss: gain 1 + C1/C2, about 5 with the OTA's finite gain and MA2's Cgd; the gain needs no precision, it is common to both readings} 300 6060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 6080 0 0 {name=C2 model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 6050 0 0 {name=l235 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1400 6110 0 0 {name=l236 sig_type=std_logic lab=vf}
@@ -422,7 +374,7 @@ C {lab_pin.sym} 1420 6370 0 0 {name=l245 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 1380 6400 0 0 {name=l246 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 1420 6430 0 0 {name=l247 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1420 6400 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {MH: hold switch, NMOS 1u/0.13u: vf is 0.34 to 0.45 V, where an NMOS conducts (kohms) and leaks under 1 pA at 125 C with its gate at 0 V; no PMOS junction on the held node} 1700 6380 0 0 0.2 0.2 {}
+T {MH: hold switch, NMOS half of a transmission gate 1u/0.13u (gate hb): with MHP it passes vf over its whole range at 1.08 V (an NMOS alone cuts off near 0.6 V, R4)} 1700 6380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6560 0 0 {name=MHD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6530 0 0 {name=l249 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} -20 6560 0 0 {name=l250 sig_type=std_logic lab=hh}
@@ -438,7 +390,7 @@ C {lab_pin.sym} 20 6690 0 0 {name=l255 sig_type=std_logic lab=vf}
 C {lab_pin.sym} -20 6720 0 0 {name=l256 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 6750 0 0 {name=l257 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 20 6720 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {MDD: dummy switch, equal to MH, always on: gives vdet the same source resistance as vhold had (DR9)} 300 6700 0 0 0.2 0.2 {}
+T {MDD: readout switch, NMOS half of an always-on transmission gate (gate vdd), equal to MH: gives vdet the same source resistance and junctions as vhold (DR9)} 300 6700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6720 0 0 {name=MDDD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6690 0 0 {name=l259 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 1380 6720 0 0 {name=l260 sig_type=std_logic lab=hh}
@@ -449,3 +401,125 @@ C {sg13g2_pr/cap_cmim.sym} 0 6880 0 0 {name=CD model=cap_cmim w=12.9u l=12.9u m=
 C {lab_pin.sym} 0 6850 0 0 {name=l263 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 0 6910 0 0 {name=l264 sig_type=std_logic lab=vss}
 T {CD: unit cap on vdet equal to CH (DR9)} 300 6860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6880 0 0 {name=IZ3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6910 0 0 {name=l265 sig_type=std_logic lab=zz}
+C {lab_pin.sym} 1380 6880 0 0 {name=l266 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 6850 0 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 6880 0 0 {name=l268 sig_type=std_logic lab=vdd}
+T {IZ3P: NAND pull-up (en), minimum size} 1700 6860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7040 0 0 {name=IZ3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7010 0 0 {name=l269 sig_type=std_logic lab=nz}
+C {lab_pin.sym} -20 7040 0 0 {name=l270 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 7070 0 0 {name=l271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 7040 0 0 {name=l272 sig_type=std_logic lab=vss}
+T {IZ3N: NAND pull-down (en), 1u for the 2-high stack} 300 7020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7040 0 0 {name=MOFVF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7010 0 0 {name=l273 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 1380 7040 0 0 {name=l274 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 7070 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 7040 0 0 {name=l276 sig_type=std_logic lab=vss}
+T {MOFVF: off-state clamp (on while en = 0), minimum size: gives vf a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (NMOS to vss)} 1700 7020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7200 0 0 {name=MOFVBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7170 0 0 {name=l277 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 7200 0 0 {name=l278 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 7230 0 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 7200 0 0 {name=l280 sig_type=std_logic lab=vss}
+T {MOFVBN: off-state clamp (on while en = 0), minimum size: gives vbn a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (NMOS to vss)} 300 7180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7360 0 0 {name=MOFVGCS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7330 0 0 {name=l289 sig_type=std_logic lab=vgcs}
+C {lab_pin.sym} 1380 7360 0 0 {name=l290 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 7390 0 0 {name=l291 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 7360 0 0 {name=l292 sig_type=std_logic lab=vss}
+T {MOFVGCS: off-state clamp (on while en = 0), minimum size: gives vgcs a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (NMOS to vss)} 1700 7340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7520 0 0 {name=MOFVGCR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7490 0 0 {name=l293 sig_type=std_logic lab=vgcr}
+C {lab_pin.sym} -20 7520 0 0 {name=l294 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 7550 0 0 {name=l295 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 7520 0 0 {name=l296 sig_type=std_logic lab=vss}
+T {MOFVGCR: off-state clamp (on while en = 0), minimum size: gives vgcr a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (NMOS to vss)} 300 7500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7520 0 0 {name=MOFTL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7490 0 0 {name=l297 sig_type=std_logic lab=tl}
+C {lab_pin.sym} 1380 7520 0 0 {name=l298 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 7550 0 0 {name=l299 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 7520 0 0 {name=l300 sig_type=std_logic lab=vss}
+T {MOFTL: off-state clamp (on while en = 0), minimum size: gives tl a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (NMOS to vss)} 1700 7500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7680 0 0 {name=MOFVCP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7710 0 0 {name=l301 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -20 7680 0 0 {name=l302 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 7650 0 0 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 7680 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {MOFVCP: off-state clamp (on while en = 0), minimum size: gives vcp a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (PMOS to vdd: the PMOS mirror stays off)} 300 7660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7680 0 0 {name=MOFDS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7710 0 0 {name=l305 sig_type=std_logic lab=ds}
+C {lab_pin.sym} 1380 7680 0 0 {name=l306 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 7650 0 0 {name=l307 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 7680 0 0 {name=l308 sig_type=std_logic lab=vdd}
+T {MOFDS: off-state clamp (on while en = 0), minimum size: gives ds a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (PMOS to vdd: the PMOS mirror stays off)} 1700 7660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7840 0 0 {name=MHP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7870 0 0 {name=l309 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} -20 7840 0 0 {name=l310 sig_type=std_logic lab=hh}
+C {lab_pin.sym} 20 7810 0 0 {name=l311 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 20 7840 0 0 {name=l312 sig_type=std_logic lab=vdd}
+T {MHP: hold switch, PMOS half of the transmission gate, 2u/0.13u (gate hh = hold): conducts where vf is high} 300 7820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7840 0 0 {name=MHPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7870 0 0 {name=l313 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1380 7840 0 0 {name=l314 sig_type=std_logic lab=hb}
+C {lab_pin.sym} 1420 7810 0 0 {name=l315 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1420 7840 0 0 {name=l316 sig_type=std_logic lab=vdd}
+T {MHPD: half-size PMOS dummy on vhold (gate hb), cancels MHP's channel charge at hold's rise} 1700 7820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8000 0 0 {name=MDDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8030 0 0 {name=l317 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} -20 8000 0 0 {name=l318 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 7970 0 0 {name=l319 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 20 8000 0 0 {name=l320 sig_type=std_logic lab=vdd}
+T {MDDP: readout switch, PMOS half (gate vss), equal to MHP: vdet follows vf over its whole range at 1.08 V (R4)} 300 7980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8000 0 0 {name=MDDPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 8030 0 0 {name=l321 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 1380 8000 0 0 {name=l322 sig_type=std_logic lab=hb}
+C {lab_pin.sym} 1420 7970 0 0 {name=l323 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 1420 8000 0 0 {name=l324 sig_type=std_logic lab=vdd}
+T {MDDPD: PMOS dummy on vdet (gate hb), equal to MHPD: both comparator inputs get the same hold-edge steps (DR9)} 1700 7980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 8160 0 0 {name=CK model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 8130 0 0 {name=l325 sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 0 8190 0 0 {name=l326 sig_type=std_logic lab=zb}
+T {CK: no-tone margin, about 10 fF (2.5 x 2.5 um), bottom plate on zb: the sequencer holds the zero level on vhold for the last zero cycle, and when zero falls zb rises by vdd and kicks vhold up by about 6 mV (10 fF of about 1.9 pF: CH and the comparator's follower gate); the comparator then sees a tone only if the reference reading clears the zero level by that margin (R5)} 300 8140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 8160 0 0 {name=CKD model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 8130 0 0 {name=l327 sig_type=std_logic lab=vdet}
+C {lab_pin.sym} 1400 8190 0 0 {name=l328 sig_type=std_logic lab=vss}
+T {CKD: equal unit on vdet (bottom plate on vss): both comparator inputs keep equal capacitance (DR9)} 1700 8140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8320 0 0 {name=IZ4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8350 0 0 {name=l329 sig_type=std_logic lab=zzb}
+C {lab_pin.sym} -20 8320 0 0 {name=l330 sig_type=std_logic lab=zz}
+C {lab_pin.sym} 20 8290 0 0 {name=l331 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 8320 0 0 {name=l332 sig_type=std_logic lab=vdd}
+T {IZ4P: zzb = not zz, minimum size: gate of the PMOS halves of the memory and reset switches} 300 8300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 8320 0 0 {name=IZ4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 8290 0 0 {name=l333 sig_type=std_logic lab=zzb}
+C {lab_pin.sym} 1380 8320 0 0 {name=l334 sig_type=std_logic lab=zz}
+C {lab_pin.sym} 1420 8350 0 0 {name=l335 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 8320 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {IZ4N: zzb inverter pull-down, minimum size} 1700 8300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8480 0 0 {name=MSWP l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8510 0 0 {name=l337 sig_type=std_logic lab=gm}
+C {lab_pin.sym} -20 8480 0 0 {name=l338 sig_type=std_logic lab=zzb}
+C {lab_pin.sym} 20 8450 0 0 {name=l339 sig_type=std_logic lab=s}
+C {lab_pin.sym} 20 8480 0 0 {name=l340 sig_type=std_logic lab=s}
+T {MSWP: memory switch, PMOS half of a transmission gate with MSW (gate zzb), n-well tied to s: V(s) sits at 0.42 to 0.49 V, where at ss_cold an NMOS alone (gate at 1.08 V) is near cut-off; with its well at s, not vdd, its junction on the memory gate has almost no bias and does not leak into CM at 125 C} 300 8460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8480 0 0 {name=MSWPD l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 8510 0 0 {name=l341 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 1380 8480 0 0 {name=l342 sig_type=std_logic lab=zz}
+C {lab_pin.sym} 1420 8450 0 0 {name=l343 sig_type=std_logic lab=gm}
+C {lab_pin.sym} 1420 8480 0 0 {name=l344 sig_type=std_logic lab=s}
+T {MSWPD: half-size PMOS dummy on gm (gate zz, n-well at s), absorbs MSWP's channel charge when zero falls} 1700 8460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8640 0 0 {name=MRSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8670 0 0 {name=l345 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 8640 0 0 {name=l346 sig_type=std_logic lab=zzb}
+C {lab_pin.sym} 20 8610 0 0 {name=l347 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 20 8640 0 0 {name=l348 sig_type=std_logic lab=vf}
+T {MRSP: SC reset switch, PMOS half of a transmission gate with MRS (gate zzb), n-well tied to vf: without it the OTA's first slew at ss_cold took vf above the level where MRS conducts, the loop opened and vf stuck near 0.63 V; the well at vf keeps its junction on x nearly unbiased (x integrates any leakage on the 40 fF C2)} 300 8620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8640 0 0 {name=MRSPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 8670 0 0 {name=l349 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1380 8640 0 0 {name=l350 sig_type=std_logic lab=zz}
+C {lab_pin.sym} 1420 8610 0 0 {name=l351 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1420 8640 0 0 {name=l352 sig_type=std_logic lab=vf}
+T {MRSPD: half-size PMOS dummy on x (gate zz, n-well at vf), absorbs MRSP's channel charge when zero falls} 1700 8620 0 0 0.2 0.2 {}

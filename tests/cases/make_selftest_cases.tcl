@@ -23,10 +23,12 @@ proc edge {t t0 t1 vdd} {
     return [expr {$v * $vdd}]
 }
 
-# opts: pass (0/1), ref_mv, inj_mv, tau_inj, gain_db (RF), ant_mv, droop (V/s on vhold after hold)
+# opts: pass (0/1), ref_mv, inj_mv, tau_inj, gain_db (RF), ant_mv, droop (V/s on vhold after hold),
+# zhold (1: hold also rises at 331.25 ns, in the last zero cycle, and falls at 706.25 ns; vhold keeps
+# the zero level, and 6 mV above it from zero's fall, as the no-tone margin does)
 proc write_case {name opts} {
     global here pi f tc
-    array set o {pass 1 ref_mv 20.0 inj_mv 80.0 tau_ref 20e-9 tau_inj 50e-9 gain_db 20.0 ant_mv 10.0 droop 0.0 zero 0.5}
+    array set o {pass 1 ref_mv 20.0 inj_mv 80.0 tau_ref 20e-9 tau_inj 50e-9 gain_db 20.0 ant_mv 10.0 droop 0.0 zero 0.5 zhold 0}
     array set o $opts
     set vdd 1.2
     set t_start 50e-9
@@ -46,6 +48,7 @@ proc write_case {name opts} {
     for {set k 0} {$k < 16} {incr k} {
         lappend edges [expr {$clk0 + $k * $tc}] [expr {$clk0 + $k * $tc + $tc / 2}]
     }
+    lappend edges 331.25e-9 706.25e-9
     foreach e $edges { foreach d {-0.5e-9 0 50e-12 100e-12 150e-12 0.5e-9} { lappend ts [expr {$e + $d}] } }
     set ts [lsort -real -unique $ts]
     set amp_out [expr {$o(ant_mv) * 1e-3 * pow(10.0, $o(gain_db) / 20.0)}]
@@ -62,6 +65,7 @@ proc write_case {name opts} {
         set sref [edge $t $t_z1 $t_i0 $vdd]
         set sinj [edge $t $t_i0 $t_i1 $vdd]
         set hold [edge $t $t_hold "" $vdd]
+        if {$o(zhold)} { set hold [expr {$hold + [edge $t 331.25e-9 706.25e-9 $vdd]}] }
         set done [edge $t $t_done "" $vdd]
         set pass [expr {$o(pass) ? $done : 0.0}]
         set clk 0.0
@@ -80,7 +84,9 @@ proc write_case {name opts} {
         } else {
             set vdet $v_inj
         }
-        if {$t < $t_hold} {
+        if {$o(zhold) && $t >= 331.25e-9 && $t < 706.25e-9} {
+            set vhold [expr {$t < $t_z1 ? $o(zero) : $o(zero) + 0.006}]
+        } elseif {$t < $t_hold} {
             set vhold $vdet
         } else {
             set vh0 [expr {$v_ref + ($o(zero) - $v_ref) * exp(-($t_hold - $t_z1) / $o(tau_ref))}]
@@ -106,5 +112,7 @@ write_case unsettled {tau_inj 1e-6}
 write_case fail_droop {pass 0 droop 2000.0}
 # the held reference creeps up at 2 mV/us: vdet - vhold shrinks over the decisions
 write_case creep {droop -2000.0}
+# hold also rises in the zero phase (the presence check): the reference is read at the last rise
+write_case zhold {zhold 1}
 # the readings fall with the tone: no inferred gain can be formed
 write_case negative {ref_mv -20.0 inj_mv -80.0}
