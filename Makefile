@@ -68,9 +68,10 @@ CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_cold_wcs ss_hot_bcs
 CROSS_BENCHES := rx_ac rx_noise rx_stab bias_startup injsw_ratio det_read comp_offset selftest
 CROSS_LOGS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log)) \
   build/crossings/rx_noise.tt_rfmode.log build/crossings/rx_noise.ss_hot_rfmode.log
-crossings: netlists rtl
+crossings: netlists rtl layout extracted
 	@rm -rf build/crossings; mkdir -p build/crossings/rf
 	cp build/xschem/*.spice build/crossings/rf/
+	cp build/extracted/merged/*.spice build/crossings/rf/
 	sed -i 's/^\(X\S* .* sg13_lv_nmos .*\)$$/\1 rfmode=1/' build/crossings/rf/botla_lna.spice
 	$(MAKE) --no-print-directory -j4 $(CROSS_LOGS)
 	tclsh scripts/crossings_doc.tcl build/crossings > doc/crossings.md

@@ -396,3 +396,76 @@ Each entry: symptom, cause, fix.
 ### 10. Magic in batch: findlabel fails under -dnull
 - Symptom: "The box is not in the same coordinate system as the window".
 - Fix: the script reads the device cells' .mag files for their terminals instead.
+
+### 11. The receive-mode operating point at ss_cold fell back to ngspice's transient one (R2)
+- Symptom: rx_stab at ss_cold: dynamic gmin, true gmin and source stepping failed; mu 0.89 from the
+  fallback, with the bench's DC blocks left uncharged.
+- Cause: with the detector off, x (the SC stage's input), gm (the memory gate) and seven bias lines
+  had only capacitors, gates or off channels on them; a reduced netlist showed that one cap_cmim on
+  a floating vdet was enough to break the stepping.
+- Fix: the memory and reset switches are driven by NAND(zb, en), so while en = 0 they stay closed
+  (gm = s, x = vf), and off-state clamps hold vf and the bias lines; the comparator was rebuilt with
+  every inner node clamped. rx_stab converges at every corner without the fallback: mu 1.53 to 1.71.
+
+### 12. The comparator's systematic offset was 1 to 2 mV
+- Symptom: comp_offset 1.0 mV at tt, 2.1 mV at ss_hot with an NMOS StrongARM and a balanced preamp.
+- Cause: the NAND SR latch sat on o1 and o2 directly; the side whose fall flips it was held back by
+  the latch's own feedback capacitance, about 32 mV at the StrongARM input.
+- Fix: equal inverters on o1 and o2, then a NOR latch: 0.02 to 0.03 mV.
+
+### 13. The held reference moved with the other input (R3)
+- Symptom: vhold moved 65 mV as the inject reading arrived (the preamp's 1 pF PMOS pair on a
+  0.25 pF hold capacitor, its common source moving as the pair switched).
+- Cause: the held node's charge depended on the other input through the pair's common source.
+- Fix: each input drives its own PMOS source follower (400u/2u, 40 uA), so the held node sees a
+  fixed source; the comparator's gain follows in two NMOS stages and an NMOS StrongARM.
+  hold_step_mv in selftest: 0.25 mV at tt, 4.36 mV at ss_cold (see 18).
+
+### 14. A follower with its n-well at its source let the held input run away
+- Symptom: comp_offset's held input recovered in 150 ns from a step on the other input; left
+  floating after enable it ran to about 1 V.
+- Cause: the gate-to-well capacitance (several pF) of a 400 um^2 PMOS follower is bootstrapped when
+  the well is tied to the source; with 0.25 pF of hold capacitor the loop gain is near 1.
+- Fix: the followers' n-wells at vdd.
+
+### 15. The held zero level drifted 25 mV after the hold opened
+- Symptom: det_read: vhold rose about 25 mV in 300 ns after hold rose in the zero phase; the margin
+  read 9 to 30 mV instead of about 6 mV, and the presence check failed with the tone.
+- Cause: the comparator's follower bias had 3 pF of gate on a 5 uA diode (tau 120 ns) and was still
+  settling 220 ns after enable; the followers' gate charge followed it.
+- Fix: 20 uA of comparator bias: margin 5.7 to 6.9 mV over the corners.
+
+### 16. The detector's replica bias and PMOS cascode bias collapsed (R9)
+- Symptom: det_headroom at ss_cold: -367 mV (vcp 24 mV, ds 0.26 V, boosters at the rail); -8 mV
+  at tt.
+- Cause: the Vb replica MNVB sat in triode under its cascode (Vds 66 mV even at tt), so Vb and every
+  mirrored current were too high; at ss_cold MPCP could not carry MNCP's current.
+- Fix: diode-connected MNVB (its cascode branch removed), 80u/1u signal and replica cascodes, the
+  PMOS mirror and its cascodes resized, RCP 290 um, boosters 7u/0.5u. det_headroom 82 / 46 / 17 /
+  46 mV at tt / ss_hot / ss_cold / ff_cold: still short of 50 mV at three corners (pending).
+- Also: the memory cascode MMC could not be saturated with the memory in weak inversion (it needs
+  Vgs(MM) > Vdsat(MM) + Vdsat(MMC) + 0.1 V): MMC removed, MM's drain on s (a diode in the zero
+  phase, so always saturated).
+
+### 17. Switch failures of the detector over temperature
+- The SC reset loop latched open at ss_cold (vf at 0.63 V in the zero phase, readings -212 mV): with
+  V(s) raised to 0.45 V, the OTA's first slew took vf above the level where the NMOS reset switch
+  (gate at 1.08 V) conducts. Fix: transmission gates for the reset and memory switches.
+- The inject reading fell below the reference at ss_hot (det_read): suspected junction leakage of
+  the new PMOS halves, whose n-wells were at vdd, into gm and x at 125 C (x integrates on 40 fF).
+  Fix: their n-wells at s and vf.
+
+### 18. A false pass with no tone at ss_cold, and the slow cold corner of the readout
+- Symptom: selftest_notone at ss_cold gave pass 1 with an 8-cycle zero phase.
+- Cause: on the chip's own bias the detector output takes about 250 ns to come up, so the zero level
+  was held while still rising (+30 mV).
+- Fix: zero phase of 12 cycles (flag 1.794 us after start). no_tone 0 at every corner.
+- Still: at ss_cold the inject reading reaches 515 mV, which takes vdet to about 0.96 V at 1.08 V;
+  the comparator's vdet follower clips and its first stage recovers slowly: detector_settle 0.510 us
+  against 0.5 us, hold_step_mv 4.36 mV against 1.5 mV (pending).
+
+### 19. Bench slips of the detector's benches
+- det_read: `alter ... = $&vddv` fails with "no assignment found": alter takes no vector reference;
+  the value goes through a `set` variable first.
+- det_headroom: the zero phase's operating point at ss_cold needed the transient fallback; the bench
+  reaches it by continuation (the receive-mode operating point, then a DC sweep of det_en and zero).
