@@ -469,3 +469,58 @@ Each entry: symptom, cause, fix.
   the value goes through a `set` variable first.
 - det_headroom: the zero phase's operating point at ss_cold needed the transient fallback; the bench
   reaches it by continuation (the receive-mode operating point, then a DC sweep of det_en and zero).
+
+### 20. One whole-chain run took 17 minutes (R8, DR13)
+- Symptom: selftest at tt took 1025 to 1070 s of transient (run_s) with the drawn LNA and bias, trap
+  at 10 ps, against the 6-minute budget; 22 such runs in CI would need about 380 CPU-minutes.
+- Cause: ngspice spends its time loading the PSP model (15.99 s of 17.66 s on a 60 ns slice, 3
+  Newton iterations a time point, steps held at TMAX): Magic extracts each gate finger as a device,
+  so the LNA alone brought 120 instances (291 MOS in the chain against about 130 on the schematic).
+- Levers, each measured on a 150 ns slice of the tt selftest deck (scratch copies of one run's deck,
+  runs side by side on the shared machine):
+  - KLU solver (`option klu`): 68.3 s against 70.5 s: 3%, not taken.
+  - the LNA as its schematic (4 devices) in place of its 120 fingers: 50.1 s: 29% less. Taken as
+    scripts/merge_extracted.tcl: each device's fingers become one instance with m = the finger
+    count and the mean junction areas (exact for parallel fingers: rx_ac at tt gave the same gain,
+    S11 and balance to all printed digits). Not ng: the kit's model divides its fringe capacitance
+    by ng, which took 31% of M1a's gate susceptance away (1.25 against 1.81 mA/V), S11 -2.6 dB.
+  - 15 ps in place of 10 ps: 43.7 s against 59.0 s for the merged deck (26% less); tran_accuracy
+    stays within 0.07 dB at every corner; 20 ps read 0.19 dB at ss_cold, too near the row.
+  - vntol 10 uV and abstol 0.1 nA: 10% fewer Newton iterations, 42.5 s against 47.6 s (11%).
+  - a shorter sequence: the detector now settles in 0.11 to 0.27 us at three corners, but the
+    zero phase had to grow from 8 to 12 cycles for the no-tone case (18): flag at 1.794 us.
+- Result: 402 to 505 s a run with 4 to 10 runs sharing 8 cores (selftest, selftest_edge); the
+  6-minute budget is met only on a machine with spare cores, not in a full wave.
+
+### 21. Detector headroom: three attempts after the first mends (R9, row det_headroom)
+Starting point, the committed design (`signoff sim signoff/botla.toml det_headroom --corner C`):
+82.3 / 45.8 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (worst MCR / MR2 / MP1 / MP1C),
+V(s) - yr 203 / 252 / 124 / 183 mV. Each attempt ran in scratch decks built from signoff's corner
+header and a bench's cells with botla_det swapped (the committed netlist reproduced signoff's
+figures exactly at all four corners); nothing of them is in the design.
+- Attempt 1, a cascode gate bias that rests on no I x R drop: RCP replaced by two stacked PMOS diodes
+  (6u/0.5u), the PMOS cascodes widened (64u/0.5u, 32u/0.5u). The PMOS mirror kept at least 72 mV at
+  every corner: 82.9 / 45.6 / 18.0 / 77.5 mV; left short: the pairs at ss_hot (46 mV), the OTA tail
+  (23 mV) and MCR (36 mV) at ss_cold. A common-gate self-cascode set vcp too high (MP1 negative);
+  one long diode only traded MP1 at ss_cold against MP1C at ss_hot (their sum about 86 mV).
+- Attempt 2, the bias diode's overdrive lowered and the operating points re-balanced (MPD 32u/1u
+  with its copies 4x, MAT 80u/1u, boosters 5.5u, RSM 8.27 kohm, MP1/MP2 24u/1u, MA1/MA2 240u/0.3u,
+  the diodes of attempt 1 at 9u/0.5u): 72.9 / 59.7 / 58.9 / 62.2 mV and V(s) - yr 240 / 289 / 153 /
+  223 mV, the row and R9's 150 mV met at every corner; but det_read at ss_cold then read +24.4 mV
+  with no tone (cmp_pre_notone 1: a part with no tone would pass), against -15.2 mV committed.
+- Attempt 3, finding what broke the readings: a 320u/4u tail (1280 um^2 of gate on pb, fed by a
+  20 uA diode, still settling when the zero phase ended) broke them even at tt (+126 mV with no
+  tone); at 80u/1u tt was right again (-6.3 mV). The cascode bias is not the cause (attempt 2 with
+  RCP put back still read +30.1 mV at ss_cold), yet attempt 1 alone also failed at ss_cold
+  (reference -7.3 mV, presence not seen). Left to split: RSM, the boosters, MP1/MP2, MA1/MA2.
+- Result: the committed 17.2 mV at ss_cold stays the best safe figure; the row stays pending.
+  Lesson: every headroom change runs det_read at ss_cold, not det_headroom alone.
+
+### 22. Still open at one corner each, with one round of mends behind them
+- detector_settle 0.510 us and hold_step 4.36 mV at ss_cold (selftest): the inject reading (515 mV
+  from a 0.438 V zero level) takes vdet to about 0.96 V at 1.08 V; the comparator's PMOS follower on
+  vdet clips and its first stage recovers slowly. Not yet tried: less detector gain at cold (the SC
+  stage's C1, or the load) keeping the reference reading >= 15 mV at ss_hot (15.5 mV now), or a
+  clamp on the excursion the comparator sees.
+- comp_error 1.69 mV at ff_cold (comp_offset): the held input moves 0.71 mV over 30 cycles after the
+  other input steps by 0.5 V; not yet analysed.

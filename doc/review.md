@@ -1,11 +1,12 @@
 # BOTLA review table
 
 Each finding of the plan's design review (DR1 to DR13) with the run or test that answers it in this
-project, and its result at the typical corner (tt: 1.2 V, 27 C). All figures are from ngspice runs of
-the schematics (leaf cells from xschem, the levels above from spice/botla.spice); nothing here is
-drawn or extracted yet. "signoff sim" runs name the bench; "CI" means `signoff run
-signoff/botla.toml` in `make check`. Findings whose answer waits for corners, mismatch or layout say
-so.
+project, and its result at the typical corner (tt: 1.2 V, 27 C), as first answered on the first whole
+chain (schematics only, gear at 20 ps; 2026-12-21). The second table answers the review of that
+chain (R1 to R9) on the present design: the detector, comparator, injection switch and balun from
+their schematics, the LNA and its bias from their drawn layouts, extracted (capacitance only).
+"signoff sim" runs name the bench and corner; "CI" means `signoff run signoff/botla.toml` in
+`make check`.
 
 | finding | run or test in this project | result at tt |
 |---|---|---|
@@ -23,10 +24,26 @@ so.
 | DR12 the balun uses up the phase budget | the balun model is fitted at 185.0 degrees (bench balun); bench rx_ac prints the chain's phase at every corner and over 20 mismatch samples | balun 185.00 deg at 2.44 GHz; the chain 180.70 to 180.72 deg at tt, 180.51 to 181.09 deg over 20 samples: inside 180 to 186 with no compensation |
 | DR13 the whole-chain bench fills the CI time | each whole-chain run prints its transient's wall time (run_s); TMAX 20 ps, the run starts from the receive-mode operating point and stops 40 ns after the flag | 880 to 1410 s a run with up to 15 runs on 8 cores: over the 6-minute budget (doc/failures.md) |
 
+## The review of the first whole chain (R1 to R9)
+
+| finding | run or test in this project | result |
+|---|---|---|
+| R1 whole-chain transients read the RF gain 2 to 3 dB low | every transient that carries the tone sources benches/tone_step.inc (trap, 15 ps; rx_p1db 10 ps); row tran_accuracy (the receive chain's transient gain at 2.44 GHz against AC, every corner); the edge runs print the transient's RF gain beside the AC search's | tran_accuracy 0.038 / 0.067 / 0.003 / 0.013 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... tran_accuracy --corner C`); edge transients 12.45 / 12.31 / 12.15 / 12.64 dB where the search set 12.5, 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5; decision_low 0 and decision_high 1 at every corner (`signoff sim ... selftest_edge --corner C`) |
+| R2 ss_cold runs from the transient fallback | botla_det and botla_comp define every node while off (memory and reset switches closed, off-state clamps; doc/failures.md 11); rx_stab and every bench at ss_cold from a converged operating point | rx_stab mu 1.62 / 1.54 / 1.53 / 1.71 (tt / ss_hot / ss_cold / ff_cold), no fallback note in the runs; the whole run's notes: see README |
+| R3 the held reference moves 65 mV | the comparator's inputs each drive their own PMOS follower (doc/failures.md 13); selftest prints hold_step_mv, row hold_step (1.5 mV) at every corner; comp_offset's held-input step in the row comp_error | hold_step 0.25 mV at tt, 0.16 to 0.31 mV over 5 mismatch samples; 4.36 mV at ss_cold (pending: the vdet follower clips) |
+| R4 vdet creeps through an NMOS at its limit | transmission-gate readout and hold switches with matched dummies; detector_settle at every corner | settle 0.157 us at tt (0.147 to 0.172 us over 5 samples), 0.51 us at ss_cold (pending); gain error 0.44 dB at tt, 0.05 to 0.65 dB over 5 samples, 0.68 dB at ss_cold |
+| R5 no-tone margin not built | zero level held at the zero phase's end and kicked up by a deliberate 5.7 to 6.9 mV (CK from zb to vhold, CKD on vdet); 4 presence samples in the reference phase, 3 of 4 needed; pass = present and votes >= 9; rows no_tone (every corner) and rx_off (tt) | no_tone 0 at all four corners; rx_off 0 at tt; seq_cosim: 9 votes pass, 8 fail, no tone fails |
+| R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner | 4.974 at tt, 4.978 at ss_cold (`signoff sim ... injsw_ratio --corner C`); crossings 4.87 to 5.07 |
+| R7 S11 margin thin before layout | ctune re-centred between the cap corners on the drawn LNA's extracted gate capacitance (13.1 um) | S11 -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... rx_ac --corner C`); crossings: -6.15 dB at ss, 1.08 V, 125 C, bcs (pending, doc/crossings.md) |
+| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | one whole-chain run 402 to 505 s with 4 to 10 runs sharing 8 cores; CI's wall and CPU time: see README |
+| R9 the detector loses its headroom at ss_cold | det_headroom bench and row (least Vds - Vdsat of the signal-path devices in the zero phase, >= 50 mV, every corner); replica and cascode biases rebuilt (doc/failures.md 16) | 82.3 / 45.8 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (from -367 mV at ss_cold): pending |
+
 ## A second review of the plan
 
 Two cases were read from the plan and the specification after the first review:
 
 1. The detector's mismatch offset would not fit in the 1.08 V supply, so the readings would clip.
    Fixed: botla_det cancels the offset current ahead of its load with a current memory during the zero phase (doc/design_review.rst); the readings over 5 mismatch samples at tt are 40 to 47 mV (reference) and 433 to 469 mV (inject) from zero levels of 0.33 to 0.36 V, none clipped.
-2. With no tone at the antenna pin, the gain test could report a pass. Still open: the project's own row no_tone (bench selftest_notone) gives pass 0 at tt, readings -0.45 and -0.66 mV, so the flag rests on 0.2 mV of the detector's own drift; the deliberate margin is not built and stands on signoff/pending (no_tone_margin).
+2. With no tone at the antenna pin, the gain test could report a pass. Built: the presence check of R5
+   above (the reference reading must clear the held zero level by a deliberate 5.7 to 6.9 mV); the
+   row no_tone gives pass 0 at all four corners.
