@@ -28,69 +28,90 @@ the decision point is 20 log10(5) = 13.98 dB.
 Sources: leaf cells as xschem schematics in `xschem/` (botla_balun, botla_lna, botla_bias,
 botla_injsw, botla_det, botla_comp), the levels above as hand-written SPICE in `spice/botla.spice`
 (botla_rx: the receive chain; botla: the whole front end), the sequencer in `rtl/botla_seq.sv`,
-benches as plain ngspice decks in `benches/`, figure scripts in Tcl in `scripts/`. Design notes:
-`doc/review.md` (the design review's findings and the runs that answer them), `doc/failures.md`
-(each design failure met, with symptom, cause and fix).
+benches as plain ngspice decks in `benches/`, scripts in Tcl in `scripts/`. The LNA core and its
+bias are drawn in Magic from one Tcl script each (`layout/botla_lna.tcl`, `layout/botla_bias.tcl`;
+pictures in `doc/layout_botla_lna.png`, `doc/layout_botla_bias.png`), each with a configuration of
+kind analog of its own (`signoff/botla_lna.toml`, `signoff/botla_bias.toml`: DRC, LVS, extraction and
+one row on the block alone). The whole chain simulates their extraction (capacitance only) with each
+device's fingers joined into one m-fold instance (`scripts/merge_extracted.tcl`). Design notes in
+`doc/`: `review.md` (the design reviews' findings and the runs that answer them), `failures.md`
+(each design failure met, with symptom, cause and fix), `crossings.md` (the crossings outside CI).
 
 ## Results
 
-All figures below come from one whole `signoff run signoff/botla.toml` in a clean clone
-(2026-12-21, the first whole run of the chain with every block as transistors), on the schematics:
-the leaf cells as xschem netlists with estimated wire loads, nothing drawn or extracted yet, so
-the rows the specification marks "(extracted)" are shown on the schematic. The model and the
-logic's bench and flow are not built yet. Unmet rows stand on `signoff/pending`.
+All figures below come from one whole `.ci/run` (`make check`) in a clean clone of commit cab48e0
+beside shared/, with an empty HOME, on 2026-12-22: SIGNOFF OPEN for `signoff/botla.toml` (28 of its 39
+spec items passed; every miss on `signoff/pending`), SIGNOFF PASS for `signoff/botla_lna.toml` and
+`signoff/botla_bias.toml`; 269 of the project's own tests passed, 0 failed; CI time 1352 s wall
+and 8973 s of CPU (150 CPU-minutes) on 8 cores. Source of each figure: the LNA and its bias
+extracted from their layouts (capacitance only), the balun model, injection switch, detector and
+comparator from their schematics, the sequencer co-simulated from its RTL. signoff words the
+status of each row "on the schematic" because some of the chain's cells are schematics.
 
-| row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | source |
-|---|---|---|---|---|---|---|
-| gain (rx_ac.gain_db, least over 2.40-2.48 GHz) | >= 14 dB | 25.79 | 23.54 | 23.83 | 27.39 | schematic |
-| nf (rx_noise.nf_db, greatest over band) | <= 5.5 dB | 2.78 | 3.55 | 1.85 | 2.39 | schematic |
-| s11 (rx_ac.s11_db, greatest over band) | <= -7 dB | -12.10 | -10.31 | -7.34 | -13.40 | schematic |
-| imbalance (rx_ac.imbalance_db) | <= 1 dB | 0.001 | 0.003 | 0.001 | 0.003 | schematic |
-| phase (rx_ac.phase_deg) | 172 to 188 deg | 180.70-180.72 | 180.73-180.75 | 180.57-180.59 | 180.71-180.73 | schematic |
-| imbalance_mismatch, phase_mismatch (20 samples at tt) | 1 dB; 172-188 deg | 0.30 dB; 180.51-181.09 deg | | | | schematic |
-| stability (rx_stab.mu_min, 0.1-10 GHz) | > 1 | 1.77 | 1.67 | **0.90** (at 2.99 GHz; see pending) | 1.89 | schematic |
-| power (rx_power.power_mw) | <= 8.4 mW | 6.05 | | | | schematic |
-| ip1db (rx_p1db.ip1db_dbm, stretch) | >= -22 dBm | -17.1 | -17.6 | -17.2 | -18.0 | schematic |
-| startup (bias_startup.start_us) | <= 20 us | 0 | 0 | 0 | 0 | schematic |
-| wake (bias_startup.wake_us, the project's own) | <= 5 us | 0.25 | 0.30 | 0.33 | 0.20 | schematic |
-| balun_vplus / balun_vminus (balun model) | 0.8455-0.9345 | 0.880-0.900 / 0.880-0.901 | | | | model of the balun |
-| balun_phase | 183-187 deg | 184.96-185.04 | | | | model of the balun |
-| balun_q_min / balun_q_max | >= 9.5 / <= 10.5 | 10.001 / 10.005 | | | | model of the balun |
-| selftest_typical, selftest (selftest.pass_flag) | 1 | 1 | 1 | 1 (readings negative: see pending) | 1 | schematic |
-| selftest_mismatch (5 samples at tt) | 1 | 1 in all 5 | | | | schematic |
-| selftest_time (selftest.flag_us) | <= 2 us | 1.731 | 1.732 | 1.732 | 1.731 | schematic |
-| detector_settle (selftest.settle_us) | <= 0.5 us | **0.78** | 0.24 | **0.88** | **0.75** | schematic |
-| gain_inferred (selftest.gain_error_db) | <= 1.5 dB | 0.81 | 0.47 | **none** (readings negative) | **1.81** | schematic |
-| gain_inferred_mismatch (5 samples at tt) | <= 1.5 dB | 0.11 to 1.49 | | | | schematic |
-| no_tone (selftest_notone.pass_notone, the project's own) | 0 | 0 | | | | schematic |
-| decision_low (selftest_edge.pass_low) | 0 | 0 (1) | 0 | 0 | 0 | schematic |
-| decision_high (selftest_edge.pass_high) | 1 | **0** (1) | **0** | 1 | **0** | schematic |
-| RF gain in the edge transients, low / high load (selftest_edge.gain_low_db, gain_high_db; the AC search set 12.5 / 15.5 dB) | | 10.31 / 13.31 (1) | 10.50 / 13.50 | 10.11 / 13.13 | 10.50 / 13.47 | schematic |
-| model_gain, model_agreement, sequencer_* | | not built yet | | | | |
+| row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain (rx_ac.gain_db, least over 2.40-2.48 GHz) | >= 14 dB | 24.28 | 22.47 | 23.23 | 25.46 |
+| nf (rx_noise.nf_db, greatest over band) | <= 5.5 dB | 3.64 | 4.38 | 2.46 | 3.25 |
+| s11 (rx_ac.s11_db, greatest over band) | <= -7 dB | -12.63 | -11.98 | -9.57 | -9.10 |
+| imbalance (rx_ac.imbalance_db) | <= 1 dB | 0.012 | 0.015 | 0.010 | 0.011 |
+| phase (rx_ac.phase_deg) | 172 to 188 deg | 180.5 | 180.5 | 180.3-180.4 | 180.5-180.6 |
+| imbalance_mismatch, phase_mismatch (20 samples at tt) | 1 dB; 172-188 deg | 0.012-0.273 dB; 180.2-181.1 deg | | | |
+| stability (rx_stab.mu_min, 0.1-10 GHz) | > 1 | 1.62 | 1.54 | 1.53 | 1.71 |
+| power (rx_power.power_mw) | <= 8.4 mW | 6.17 | | | |
+| ip1db (rx_p1db.ip1db_dbm, stretch) | >= -22 dBm | -17.26 | -17.63 | -17.13 | -18.47 |
+| startup (bias_startup.start_us) | <= 20 us | 0 | 0 | 0 | 0 |
+| balun_vplus / balun_vminus (balun model) | 0.8455-0.9345 | 0.880-0.900 / 0.880-0.901 | | | |
+| balun_phase; balun_q_min / q_max | 183-187 deg; 9.5 / 10.5 | 184.96-185.04; 10.001 / 10.005 | | | |
+| selftest_typical, selftest (selftest.pass_flag) | 1 | 1 | 1 | 1 | 1 |
+| selftest_mismatch (5 samples at tt) | 1 | 1 in all 5 | | | |
+| selftest_time (selftest.flag_us) | <= 2 us | 1.794 | 1.794 | 1.794 | 1.794 |
+| detector_settle (selftest.settle_us) | <= 0.5 us | 0.157 | 0.254 | **0.510** | 0.106 |
+| gain_inferred (selftest.gain_error_db) | <= 1.5 dB | 0.44 | 0.78 | 0.68 | 0.03 |
+| gain_inferred_mismatch (5 samples at tt) | <= 1.5 dB | 0.05-0.65 | | | |
+| decision_low (selftest_edge.pass_low) | 0 | 0 | 0 | 0 | 0 |
+| decision_high (selftest_edge.pass_high) | 1 | 1 | 1 | 1 | 1 |
+| model_gain, model_agreement, sequencer_* | | not built yet | | | |
+| the project's own rows | | | | | |
+| tran_accuracy (transient against AC gain at 2.44 GHz) | <= 0.2 dB | 0.038 | 0.067 | 0.003 | 0.013 |
+| injsw_ratio (DR6) | 4.9-5.1 | 4.94 | 4.97 | 4.93 | 4.99 |
+| wake (bias_startup.wake_us) | <= 5 us | 0.26 | | | |
+| no_tone (selftest_notone.pass_notone) | 0 | 0 | 0 | 0 | 0 |
+| rx_off (selftest_rxoff.pass_notone) | 0 | 0 | | | |
+| hold_step (selftest.hold_step_mv) | <= 1.5 mV | 0.25 | 0.74 | **4.36** | 0.32 |
+| det_headroom (det_headroom.headroom_mv) | >= 50 mV | 82.3 | **45.8** | **17.2** | **46.3** |
+| comp_error (comp_offset.comp_error_mv) | <= 1.5 mV | 1.33 | 1.16 | 1.20 | **1.69** |
+| lna_gain (botla_lna alone, signoff/botla_lna.toml) | >= 5 dB | met at every corner (SIGNOFF PASS) | | | |
+| bias_current (botla_bias alone, signoff/botla_bias.toml) | <= 300 uA | met at every corner (SIGNOFF PASS) | | | |
 
-(1) In the whole run the edge bench stopped at tt on an ngspice warning that its script took for an
-error (doc/failures.md); the script was mended and the tt low-load case was run again alone in a
-clean clone (`signoff sim signoff/botla.toml selftest_edge --corner tt`): low load flag 0, high load
-flag 0 at 13.31 dB in the transient.
+Beside the rows, from the same run: the edge transients read 12.45 / 12.31 / 12.15 / 12.64 dB of RF
+gain where the AC search set 12.5 dB, and 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5 dB
+(tt / ss_hot / ss_cold / ff_cold). The gain test's reference reading is 26.6 / 18.2 / 41.1 / 31.3 mV
+and its inject reading 367 / 178 / 515 / 497 mV from zero levels of 0.43 to 0.45 V. One whole-chain
+transient took 249 to 436 s of wall time with 22 of them sharing 8 cores (run_s; selftest 329 to
+367 s). No run needed ngspice's transient fallback for its operating point.
 
-Beside the rows, at tt: passive gain from the pin to the LNA gates 18.3 dB and LNA gain 7.5 dB
-(rx_ac, DR1); M1 and M2 keep 0.25 V and 0.26 V of Vds - Vdsat, 0.12 V and 0.23 V at ss_hot
-(DR2); the gain test's reference reading is 42.7 mV and its inject reading 443.7 mV from a zero
-level of 0.349 V, and vdet - vhold before the 16 decisions is 313 to 337 mV (selftest, DR4, DR9).
-One whole-chain transient took 880 to 1410 s of wall time in that run, with up to 15 runs
-sharing 8 cores (selftest.run_s, DR13: the 6-minute budget is not met).
+Crossings outside CI (`make crossings`, doc/crossings.md): S11 -6.15 dB and NF 5.59 dB at ss,
+1.08 V, 125 C with bcs passives miss their rows and stand on the pending list; the LNA in the kit's
+RF MOS mode reads 3.81 dB of NF at tt and 4.54 dB at ss_hot.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
-`make check` runs `signoff run signoff/botla.toml` whole. Its last line is the verdict, and only
+`make check` runs `signoff run` whole on each configuration in signoff/ (`botla.toml`, the chain's
+rows; `botla_lna.toml` and `botla_bias.toml`, the drawn blocks). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that every failing item stands on the list of open
 items, `signoff/pending`, which `make check` prints at its end.
 
 ## Commands
 
-    make          # netlists the schematics, builds the sequencer, runs the whole-chain gain test at tt and prints its figures
-    make check    # what CI runs: the project's own tests, signoff run on each configuration in signoff/, the open items
+    make            # netlists the schematics, builds the sequencer and the layouts, runs the whole-chain
+                    # gain test at tt; its last line says what the test decided and which rows it missed
+    make check      # what CI runs: the project's own tests, signoff run on each configuration in
+                    # signoff/, the open items
+    make layout     # the drawn blocks' GDS (Magic in batch, build/layout/)
+    make extracted  # their extraction, fingers joined (build/extracted/merged/)
+    make crossings  # the crossings outside CI, written to doc/crossings.md (about 20 minutes on 8 cores)
 
-Both need ngspice, xschem, Icarus Verilog, Tcl and the IHP SG13G2 kit in `$PDK_ROOT` (default
-/opt/pdk), as on this kind of machine; `.ci/run` checks for them and installs the small ones.
+They need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout with its Python module, Tcl and the
+IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk), as on this kind of machine; `.ci/run` checks for
+them and installs the small ones.

@@ -29,13 +29,13 @@ their schematics, the LNA and its bias from their drawn layouts, extracted (capa
 | finding | run or test in this project | result |
 |---|---|---|
 | R1 whole-chain transients read the RF gain 2 to 3 dB low | every transient that carries the tone sources benches/tone_step.inc (trap, 15 ps; rx_p1db 10 ps); row tran_accuracy (the receive chain's transient gain at 2.44 GHz against AC, every corner); the edge runs print the transient's RF gain beside the AC search's | tran_accuracy 0.038 / 0.067 / 0.003 / 0.013 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... tran_accuracy --corner C`); edge transients 12.45 / 12.31 / 12.15 / 12.64 dB where the search set 12.5, 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5; decision_low 0 and decision_high 1 at every corner (`signoff sim ... selftest_edge --corner C`) |
-| R2 ss_cold runs from the transient fallback | botla_det and botla_comp define every node while off (memory and reset switches closed, off-state clamps; doc/failures.md 11); rx_stab and every bench at ss_cold from a converged operating point | rx_stab mu 1.62 / 1.54 / 1.53 / 1.71 (tt / ss_hot / ss_cold / ff_cold), no fallback note in the runs; the whole run's notes: see README |
-| R3 the held reference moves 65 mV | the comparator's inputs each drive their own PMOS follower (doc/failures.md 13); selftest prints hold_step_mv, row hold_step (1.5 mV) at every corner; comp_offset's held-input step in the row comp_error | hold_step 0.25 mV at tt, 0.16 to 0.31 mV over 5 mismatch samples; 4.36 mV at ss_cold (pending: the vdet follower clips) |
-| R4 vdet creeps through an NMOS at its limit | transmission-gate readout and hold switches with matched dummies; detector_settle at every corner | settle 0.157 us at tt (0.147 to 0.172 us over 5 samples), 0.51 us at ss_cold (pending); gain error 0.44 dB at tt, 0.05 to 0.65 dB over 5 samples, 0.68 dB at ss_cold |
+| R2 ss_cold runs from the transient fallback | botla_det and botla_comp define every node while off (memory and reset switches closed, off-state clamps; doc/failures.md 11); rx_stab and every bench at ss_cold from a converged operating point | rx_stab mu 1.62 / 1.54 / 1.53 / 1.71 (tt / ss_hot / ss_cold / ff_cold); the whole CI run (README) printed no note of ngspice's transient fallback for any bench |
+| R3 the held reference moves 65 mV | the comparator's inputs each drive their own PMOS follower (doc/failures.md 13); selftest prints hold_step_mv, row hold_step (1.5 mV) at every corner; comp_offset's held-input step in the row comp_error | hold_step 0.25 / 0.74 / 4.36 / 0.32 mV at tt / ss_hot / ss_cold / ff_cold (ss_cold pending: the vdet follower clips), 0.16 to 0.31 mV over 5 samples at tt; comp_error 1.33 / 1.16 / 1.20 / 1.69 mV (ff_cold pending) |
+| R4 vdet creeps through an NMOS at its limit | transmission-gate readout and hold switches with matched dummies; detector_settle at every corner | settle 0.157 / 0.254 / 0.510 / 0.106 us at tt / ss_hot / ss_cold / ff_cold (ss_cold pending), 0.147 to 0.172 us over 5 samples at tt; gain error 0.44 / 0.78 / 0.68 / 0.03 dB, 0.05 to 0.65 dB over 5 samples |
 | R5 no-tone margin not built | zero level held at the zero phase's end and kicked up by a deliberate 5.7 to 6.9 mV (CK from zb to vhold, CKD on vdet); 4 presence samples in the reference phase, 3 of 4 needed; pass = present and votes >= 9; rows no_tone (every corner) and rx_off (tt) | no_tone 0 at all four corners; rx_off 0 at tt; seq_cosim: 9 votes pass, 8 fail, no tone fails |
-| R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner | 4.974 at tt, 4.978 at ss_cold (`signoff sim ... injsw_ratio --corner C`); crossings 4.87 to 5.07 |
+| R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner | 4.94 / 4.97 / 4.93 / 4.99 at tt / ss_hot / ss_cold / ff_cold (whole CI run); crossings 4.87 to 5.07 |
 | R7 S11 margin thin before layout | ctune re-centred between the cap corners on the drawn LNA's extracted gate capacitance (13.1 um) | S11 -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... rx_ac --corner C`); crossings: -6.15 dB at ss, 1.08 V, 125 C, bcs (pending, doc/crossings.md) |
-| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | one whole-chain run 402 to 505 s with 4 to 10 runs sharing 8 cores; CI's wall and CPU time: see README |
+| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | in the whole CI run (README): one whole-chain transient 249 to 436 s with 22 sharing 8 cores (selftest 329 to 367 s); CI 1352 s wall, 150 CPU-minutes on 8 cores. Not measured: a run alone on one core |
 | R9 the detector loses its headroom at ss_cold | det_headroom bench and row (least Vds - Vdsat of the signal-path devices in the zero phase, >= 50 mV, every corner); replica and cascode biases rebuilt (doc/failures.md 16) | 82.3 / 45.8 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (from -367 mV at ss_cold): pending |
 
 ## A second review of the plan
