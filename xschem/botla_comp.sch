@@ -161,12 +161,12 @@ C {sg13g2_pr/rppd.sym} 1400 1920 0 0 {name=RB2 w=1u l=77u model=rppd body=vss sp
 C {lab_pin.sym} 1400 1890 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 1950 0 0 {name=l94 sig_type=std_logic lab=b2}
 T {RB2: second-stage load, equal to RB1} 1700 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MOFPT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l95 sig_type=std_logic lab=pt2}
-C {lab_pin.sym} -20 2080 0 0 {name=l96 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 2110 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2080 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {MOFPT2: clamps pt2 to vss while en = 0 (R2)} 300 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MOFPT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 0 {name=l95 sig_type=std_logic lab=pt2}
+C {lab_pin.sym} -20 2080 0 0 {name=l96 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 2050 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2080 0 0 {name=l98 sig_type=std_logic lab=vdd}
+T {MOFPT2: clamps pt2 to vdd while en = 0 (R2), PMOS: with the first stage off, a1 and a2 rest at vdd through RA1 and RA2, so a clamp of pt2 to vss turned MB1 and MB2 fully on and RB1, RB2 drew about 50 uA each from vdd in receive mode and power-down (102 uA at tt); with pt2 at vdd, MB1 and MB2 have no Vgs} 300 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=ICK1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2110 0 0 {name=l99 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1380 2080 0 0 {name=l100 sig_type=std_logic lab=clk}
@@ -353,3 +353,11 @@ C {lab_pin.sym} 1380 4480 0 0 {name=l220 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 1420 4510 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 4480 0 0 {name=l222 sig_type=std_logic lab=vss}
 T {ION: output buffer pull-down} 1700 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4640 0 0 {name=CB1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4610 0 0 {name=l223 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 0 4670 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {CB1: 0.2 pF MIM (14 x 14 um) on b1, bottom plate on vss: the StrongARM's input devices kick b1 and b2 by about 1 V each clock through their gate capacitance onto the 20 kohm loads, and that kick came back through MB and MA to the followers and the held input (its per-cycle swing at ff_cold: 6 mV without, 1.2 mV with; the held step in comp_offset 0.71 mV without, 0.48 mV with); the b pole, 20 kohm x 0.25 pF = 5 ns, stays under the 15.6 ns half cycle} 300 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 4640 0 0 {name=CB2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 4610 0 0 {name=l225 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1400 4670 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {CB2: equal to CB1, on b2} 1700 4620 0 0 0.2 0.2 {}

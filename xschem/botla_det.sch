@@ -324,13 +324,13 @@ C {lab_pin.sym} 1380 5600 0 0 {name=l214 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 5570 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 5600 0 0 {name=l216 sig_type=std_logic lab=vdd}
 T {MAT: OTA tail 80u/4u (8 fingers), 50 uA from pb (the W/L of 20u/1u), L = 4 um for a lower saturation voltage} 1700 5580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5760 0 0 {name=MA1 l=0.3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5760 0 0 {name=MA1 l=0.3u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5790 0 0 {name=l217 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 5760 0 0 {name=l218 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 5730 0 0 {name=l219 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 20 5760 0 0 {name=l220 sig_type=std_logic lab=tl}
-T {MA1: OTA + input (s), 160u/0.3u in 16 fingers, n-well tied to its source tl (no body effect): weak inversion keeps Vsg low so the tail stays saturated with s at 0.45 V and 1.08 V} 300 5740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5760 0 0 {name=MA2 l=0.3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MA1: OTA + input (s), 140u/0.3u in 14 fingers, n-well tied to its source tl (no body effect): weak inversion keeps Vsg low so the tail stays saturated with s at 0.45 V and 1.08 V; its gate is most of the summing node s, whose time constant sets the settling of the detector: 160u settled in 0.506 us at ss_cold, 120u in 0.448 us but with a reference reading still rising when hold rises (held step 1.55 mV); 140u meets both (0.479 us, 1.45 mV)} 300 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5760 0 0 {name=MA2 l=0.3u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5790 0 0 {name=l221 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 1380 5760 0 0 {name=l222 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 5730 0 0 {name=l223 sig_type=std_logic lab=tl}
@@ -369,29 +369,29 @@ C {lab_pin.sym} 1420 6270 0 0 {name=l243 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 6240 0 0 {name=l244 sig_type=std_logic lab=vss}
 T {MRSD: half-size dummy (0.25u) on x, driven by zb} 1700 6220 0 0 0.2 0.2 {}
 T {hold and matched dummy} 0 6400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6400 0 0 {name=MH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6400 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6370 0 0 {name=l245 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 1380 6400 0 0 {name=l246 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 1420 6430 0 0 {name=l247 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1420 6400 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {MH: hold switch, NMOS half of a transmission gate 1u/0.13u (gate hb): with MHP it passes vf over its whole range at 1.08 V (an NMOS alone cuts off near 0.6 V, R4)} 1700 6380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6560 0 0 {name=MHD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MH: hold switch, NMOS half of a transmission gate 4u/0.13u (gate hb): with MHP it passes vf over its whole range at 1.08 V (an NMOS alone cuts off near 0.6 V, R4); 4u because vhold carries CH and the comparator follower gate, about 1.9 pF: at 1u the tracking time constant at ss_cold was about 60 ns and vhold was still 4 mV short of vf when hold rose} 1700 6380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6560 0 0 {name=MHD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6530 0 0 {name=l249 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} -20 6560 0 0 {name=l250 sig_type=std_logic lab=hh}
 C {lab_pin.sym} 20 6590 0 0 {name=l251 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 20 6560 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {MHD: half-size dummy (0.5u) on vhold, driven by hh, cancels MH's channel charge at hold's rise} 300 6540 0 0 0.2 0.2 {}
+T {MHD: half-size dummy (2u) on vhold, driven by hh, cancels MH's channel charge at hold's rise} 300 6540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 6560 0 0 {name=CH model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 6530 0 0 {name=l253 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1400 6590 0 0 {name=l254 sig_type=std_logic lab=vss}
 T {CH: hold cap 0.25 pF (12.9 x 12.9 um), bottom plate on vss; the comparator's preamp gate (about 1 pF) adds to it} 1700 6540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6720 0 0 {name=MDD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6720 0 0 {name=MDD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6690 0 0 {name=l255 sig_type=std_logic lab=vf}
 C {lab_pin.sym} -20 6720 0 0 {name=l256 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 6750 0 0 {name=l257 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 20 6720 0 0 {name=l258 sig_type=std_logic lab=vss}
 T {MDD: readout switch, NMOS half of an always-on transmission gate (gate vdd), equal to MH: gives vdet the same source resistance and junctions as vhold (DR9)} 300 6700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6720 0 0 {name=MDDD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6720 0 0 {name=MDDD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6690 0 0 {name=l259 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 1380 6720 0 0 {name=l260 sig_type=std_logic lab=hh}
 C {lab_pin.sym} 1420 6750 0 0 {name=l261 sig_type=std_logic lab=vdet}
@@ -455,25 +455,25 @@ C {lab_pin.sym} 1380 7680 0 0 {name=l306 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1420 7650 0 0 {name=l307 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 7680 0 0 {name=l308 sig_type=std_logic lab=vdd}
 T {MOFDS: off-state clamp (on while en = 0), minimum size: gives ds a DC path while the detector is off, so every operating point in receive mode converges without ngspice's transient fallback (R2); off in test mode, its leakage is under 1 nA against the node's uA (PMOS to vdd: the PMOS mirror stays off)} 1700 7660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 7840 0 0 {name=MHP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7840 0 0 {name=MHP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7870 0 0 {name=l309 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} -20 7840 0 0 {name=l310 sig_type=std_logic lab=hh}
 C {lab_pin.sym} 20 7810 0 0 {name=l311 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 20 7840 0 0 {name=l312 sig_type=std_logic lab=vdd}
-T {MHP: hold switch, PMOS half of the transmission gate, 2u/0.13u (gate hh = hold): conducts where vf is high} 300 7820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7840 0 0 {name=MHPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MHP: hold switch, PMOS half of the transmission gate, 8u/0.13u (gate hh = hold): conducts where vf is high; twice MH for equal conductance at mid-rail} 300 7820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7840 0 0 {name=MHPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 7870 0 0 {name=l313 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1380 7840 0 0 {name=l314 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 1420 7810 0 0 {name=l315 sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1420 7840 0 0 {name=l316 sig_type=std_logic lab=vdd}
 T {MHPD: half-size PMOS dummy on vhold (gate hb), cancels MHP's channel charge at hold's rise} 1700 7820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 8000 0 0 {name=MDDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8000 0 0 {name=MDDP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 8030 0 0 {name=l317 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} -20 8000 0 0 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 7970 0 0 {name=l319 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 20 8000 0 0 {name=l320 sig_type=std_logic lab=vdd}
 T {MDDP: readout switch, PMOS half (gate vss), equal to MHP: vdet follows vf over its whole range at 1.08 V (R4)} 300 7980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8000 0 0 {name=MDDPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8000 0 0 {name=MDDPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 8030 0 0 {name=l321 sig_type=std_logic lab=vdet}
 C {lab_pin.sym} 1380 8000 0 0 {name=l322 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 1420 7970 0 0 {name=l323 sig_type=std_logic lab=vdet}

@@ -516,11 +516,75 @@ figures exactly at all four corners); nothing of them is in the design.
 - Result: the committed 17.2 mV at ss_cold stays the best safe figure; the row stays pending.
   Lesson: every headroom change runs det_read at ss_cold, not det_headroom alone.
 
-### 22. Still open at one corner each, with one round of mends behind them
-- detector_settle 0.510 us and hold_step 4.36 mV at ss_cold (selftest): the inject reading (515 mV
-  from a 0.438 V zero level) takes vdet to about 0.96 V at 1.08 V; the comparator's PMOS follower on
-  vdet clips and its first stage recovers slowly. Not yet tried: less detector gain at cold (the SC
-  stage's C1, or the load) keeping the reference reading >= 15 mV at ss_hot (15.5 mV now), or a
-  clamp on the excursion the comparator sees.
-- comp_error 1.69 mV at ff_cold (comp_offset): the held input moves 0.71 mV over 30 cycles after the
-  other input steps by 0.5 V; not yet analysed.
+### 22. The held reference, the detector's settling and the comparator's error (rows hold_step, detector_settle, comp_error)
+After the first mends three rows of the project's own and one locked row still missed one corner
+each: hold_step 4.36 mV and detector_settle 0.510 us at ss_cold (selftest), comp_error 1.69 mV at
+ff_cold (comp_offset). The attempts below ran in scratch copies of signoff's run decks (its corner
+header and cells, one device changed at a time; the unchanged deck gave signoff's figures), then
+the chosen design through `signoff sim` at every corner.
+- The first diagnosis was wrong. It blamed the comparator's vdet follower, clipping when the
+  inject reading takes vdet to 0.96 V at 1.08 V. The ss_cold selftest waveform shows otherwise:
+  vhold stays flat within 0.5 mV after hold rises.
+  - Where hold_step came from: vhold was still 13 mV behind vdet two cycles before hold rose. The
+    hold transmission gate (1u/2u) drives CH plus the comparator follower's gate, about 1.9 pF; at
+    ss_cold, mid-rail and 1.08 V its time constant was about 60 ns.
+  - Where the settling tail came from: the detector itself. vdet followed vf within 0.3 mV from
+    300 ns on, and vf crept up with the summing node s, time constant about 145 ns. Meanwhile
+    the OTA's tail lost its saturation as s rose by 0.14 V during the inject reading
+    (tl - vf 56 mV at the end).
+- Attempt 1, hold and readout switches 4x (MH 4u, MHP 8u, MDD 4u, MDDP 8u, dummies alike):
+  - ss_cold: hold_step 1.35 mV, detector_settle 0.506 us, gain error 0.47 dB (was 0.68).
+  - Kept. At the other corners hold_step is 0.15 / 0.99 / 0.42 mV (tt / ss_hot / ff_cold).
+- Attempt 2, less SC gain at every corner (C1 13 um -> 12 um), on top of attempt 1:
+  - ss_cold: detector_settle 0.542 us, worse. The tail is s's, and the reading is smaller.
+  - Not kept.
+- Attempt 3, the OTA's input pair narrower, so the summing node carries less gate (on top of
+  attempt 1), at ss_cold:
+
+  | MA1/MA2 | settle (us) | hold_step (mV) |
+  |---|---|---|
+  | 160u (attempt 1) | 0.506 | 1.35 |
+  | 120u | 0.448 | 1.55 |
+  | 100u | 0.422 | 1.69 |
+  | 80u | 0.396 | 1.87 |
+  | 40u | 0.364 | 2.43 |
+
+  - The larger, faster reading is still rising when hold rises. The charge that vhold takes
+    from vf when the hold switch closes at the start of the reference phase has to be restored
+    by the OTA, so the rise shows in hold_step.
+  - A wider OTA tail made it worse. MAT 2x: settle 0.688 us, hold_step 0.76 mV. 120u with MAT
+    1.25x: 0.517 us, 1.17 mV. The higher tail current raises tl, and the tail leaves saturation
+    sooner.
+  - Kept: MA1/MA2 140u/0.3u. With the comparator mend below (signoff's selftest, tt / ss_hot /
+    ss_cold / ff_cold):
+    - detector_settle 0.143 / 0.236 / 0.479 / 0.095 us;
+    - hold_step 0.21 / 1.04 / 1.45 / 0.39 mV;
+    - gain_inferred 0.36 / 0.63 / 0.42 / 0.19 dB;
+    - no_tone 0 and det_read's presence check right at ss_cold.
+  - Both ss_cold margins are thin (21 ns, 0.05 mV).
+  - Cost: the OTA tail's margin in the zero phase at ss_hot. det_headroom there falls from
+    45.8 mV (the replica pair) to 39.4 mV (MAT). That row was already missed at ss_hot and stays
+    pending (21).
+- comp_error at ff_cold: the held input carried a per-cycle wave of 6 to 10 mV. The StrongARM's
+  input devices kick b1 and b2 by about 1 V each clock onto their 20 kohm loads. The kick goes back
+  through MB and MA to the followers' sources, and the held input follows its follower's source
+  through the gate capacitance, which dominates the held node. Once the other input steps by
+  0.5 V, the wave's shape changes, and the bench's reading 9.4 ns after the last clock moved by
+  0.71 mV. The held-input step in comp_offset at ff_cold, by attempt:
+
+  | attempt | held-input step (mV) |
+  |---|---|
+  | A, cascodes on MB1/MB2 (gates at vdd) | 0.72 (the wave before the step fell from 6.2 to 1.3 mV, but not after it) |
+  | B, 0.1 pF MIM on b1 and b2 | 0.56 |
+  | A + B | 0.57 |
+  | D, 0.2 pF on b1 and b2 | 0.48 |
+  | A + D | 0.48 |
+
+  - Kept: D (CB1, CB2). comp_error is 1.09 / 0.99 / 0.97 / 1.37 mV at tt / ss_hot / ss_cold /
+    ff_cold, and 1.21 mV at the ff_cold_wcs crossing. The kick and the offset fell too: kick
+    0.31 mV at ff_cold (1.74), offset 0.018 to 0.026 mV.
+- Found on the way by the model's block run (idd with rx_en = 0): the comparator drew 102 uA while
+  disabled at tt. MOFPT2 clamped pt2 to vss, while a1 and a2 rest at vdd through RA1 and RA2 with
+  the first stage off, so MB1 and MB2 were fully on and RB1 and RB2 each drew about 50 uA. Fix:
+  MOFPT2 a PMOS clamping pt2 to vdd. Receive power at tt is now 6.05 mW (was 6.17). rx_stab at
+  ss_cold converges without the transient fallback (mu 1.53).
