@@ -8,7 +8,7 @@ CELLS := botla_balun botla_lna botla_bias botla_injsw botla_det botla_comp
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQ_VVP := build/seq/botla_seq.vvp
 
-.PHONY: all netlists rtl layout extracted check tests pending clean
+.PHONY: all netlists rtl layout extracted check tests pending clean sweeps
 # The whole-chain gain test at tt; the last line says what it decided and which rows it missed.
 all: netlists rtl layout extracted
 	@mkdir -p build
@@ -80,6 +80,32 @@ build/crossings/%.log:
 	@b=$$(echo $* | cut -d. -f1); c=$$(echo $* | cut -d. -f2); cfg=crossings/botla_crossings.toml; \
 	case $$c in *_rfmode) cfg=crossings/botla_rfmode.toml; c=$${c%_rfmode};; esac; \
 	cmd="signoff sim $$cfg $$b --corner $$c --samples 0 --out build/crossings/run.$*"; \
+	echo "# command: $$cmd" > $@; $$cmd >> $@ 2>&1 || echo "# the run exited non-zero" >> $@
+
+# The sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc), in
+# build/seq_flow: figures as "name = number" (also the bench seq_flow); the routed layout's plot for
+# the datasheet from its GDS (not in CI).
+.PHONY: seq_flow
+FLOW_HOME ?= /opt/orfs/flow
+SEQ_GDS := build/seq_flow/results/ihp-sg13g2/botla_seq/base/6_final.gds
+seq_flow:
+	tclsh flow/seq_flow.tcl
+$(SEQ_GDS): rtl/botla_seq.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/seq_flow.tcl flow/seq_sta.tcl
+	tclsh flow/seq_flow.tcl
+doc/layout_botla_seq.png: $(SEQ_GDS) flow/layout_png.py
+	$(or $(PYTHON_EXE),python3) flow/layout_png.py $(SEQ_GDS) $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp $@
+
+# Records too long for CI, on the real-number model: the model bench at each corner (two at a
+# time), then the gain test's decision swept against gain and tone level on each corner's fitted
+# parameters: doc/decision_sweep.md and build/sweeps/decision_sweep.csv.
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+sweeps: netlists rtl layout extracted
+	@rm -rf build/sweeps; mkdir -p build/sweeps
+	$(MAKE) --no-print-directory -j2 $(patsubst %,build/sweeps/%.log,$(SWEEP_CORNERS))
+	tclsh scripts/model_sweep.tcl build/sweeps $(SWEEP_CORNERS) > doc/decision_sweep.md
+
+build/sweeps/%.log:
+	@cmd="signoff sim signoff/botla.toml model --corner $* --out build/sweeps/$*"; \
 	echo "# command: $$cmd" > $@; $$cmd >> $@ 2>&1 || echo "# the run exited non-zero" >> $@
 
 tests:

@@ -20,26 +20,12 @@
 set root [pwd]
 set script_dir [file dirname [file normalize [info script]]]
 
-proc fail {msg} {
-    puts stderr "selftest_edge: $msg"
-    exit 1
-}
 
-proc env_or {name {default ""}} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    if {$default ne ""} { return $default }
-    fail "$name is not set (run this as a signoff command bench)"
-}
 
-proc slurp {path} {
-    if {![file readable $path]} { fail "can't read $path" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
-}
 
 # A project file with $ROOT replaced and its own .include lines read in (kit files stay included).
+set prog selftest_edge
+source [file join [file dirname [file normalize [info script]]] util.tcl]
 proc inline {path} {
     set out {}
     set dir [file dirname $path]
@@ -58,19 +44,7 @@ proc inline {path} {
     return [join $out \n]
 }
 
-proc write_file {path text} {
-    set fh [open $path w]
-    puts $fh $text
-    close $fh
-}
 
-# ngspice's start-up file for the kit's compiled models, one thread.
-proc write_spiceinit {dir} {
-    set osdi [file join [env_or PDK_ROOT /opt/pdk] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
-    foreach m {psp103 psp103_nqs r3_cmc mosvar} { lappend lines "osdi [file join $osdi $m.osdi]" }
-    write_file [file join $dir .spiceinit] [join $lines \n]
-}
 
 # Run ngspice on a deck in dir; returns its output. Exit status or an error line is a failure.
 proc ngspice {dir deck} {

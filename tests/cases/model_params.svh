@@ -1,0 +1,23 @@
+// model parameters for tests/test_model_bench.tcl (written by hand): gain 22 dB at 2.44 GHz,
+// 20 dB at 2.40 GHz and 18 dB at 2.48 GHz; K = 200 /V; a -30 dBm tone with a matched pin (10 mV)
+parameter real P_GAIN_2G40_DB = 20.0;
+parameter real P_GAIN_2G44_DB = 22.0;
+parameter real P_GAIN_2G48_DB = 18.0;
+parameter real P_INJ_RATIO = 5.0;
+parameter real P_K_DET = 200.0;
+parameter real P_V_ZERO = 0.4;
+parameter real P_TAU_DET = 50e-9;
+parameter real P_TAU_ZERO = 40e-9;
+parameter real P_T_WAKE = 45e-9;
+parameter real P_VDET_MAX = 1.1;
+parameter real P_V_MARGIN = 6e-3;
+parameter real P_HOLD_DROOP = 0.0;
+parameter real P_CMP_OFFSET = 0.0;
+parameter real P_CMP_NOISE = 0.0;
+parameter int  P_CMP_SEED = 1;
+parameter real P_I_RX = 5e-3;
+parameter real P_I_TEST = 0.3e-3;
+parameter real P_I_OFF = 2e-6;
+parameter real P_ANT_V = 0.01;
+parameter real P_VDD = 1.2;
+parameter real P_F_HZ = 2.44e9;
