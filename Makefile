@@ -108,6 +108,32 @@ build/sweeps/%.log:
 	@cmd="signoff sim signoff/botla.toml model --corner $* --out build/sweeps/$*"; \
 	echo "# command: $$cmd" > $@; $$cmd >> $@ 2>&1 || echo "# the run exited non-zero" >> $@
 
+# The datasheet's curves (not in CI): the gain test at tt (the longest, first) and the four receive
+# benches at the four corners, three at a time, each into build/plots/BENCH_CORNER (its output,
+# after the command, in build/plots/BENCH_CORNER.log); then scripts/datasheet_plots.py draws
+# doc/plot_*.png from the tables the benches write there, and from the model's decision sweep
+# where `make sweeps` has written build/sweeps/decision_sweep.csv. matplotlib is installed for it
+# in a venv of its own, build/plotenv.
+.PHONY: plots
+PLOT_CORNERS := tt ss_hot ss_cold ff_cold
+PLOT_BENCHES := rx_ac rx_noise rx_stab rx_p1db
+PLOT_LOGS := build/plots/selftest_tt.log $(foreach b,$(PLOT_BENCHES),$(foreach c,$(PLOT_CORNERS),build/plots/$(b)_$(c).log))
+PLOT_PY := build/plotenv/bin/python
+plots: netlists rtl layout extracted $(PLOT_PY)
+	@rm -rf build/plots; mkdir -p build/plots
+	$(MAKE) --no-print-directory -j3 $(PLOT_LOGS)
+	$(PLOT_PY) scripts/datasheet_plots.py build/plots doc $(if $(wildcard build/sweeps/decision_sweep.csv),--sweep build/sweeps/decision_sweep.csv)
+
+$(PLOT_PY):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install matplotlib
+
+build/plots/%.log:
+	@run=$*; bench=; for c in $(PLOT_CORNERS); do case $$run in *_$$c) corner=$$c; bench=$${run%_$$c};; esac; done; \
+	test -n "$$bench" || { echo "build/plots: $$run names no corner of $(PLOT_CORNERS)"; exit 1; }; \
+	cmd="signoff sim signoff/botla.toml $$bench --corner $$corner --samples 0 --out build/plots/$$run"; \
+	echo "# command: $$cmd" > $@; $$cmd >> $@ 2>&1 || echo "# the run exited non-zero" >> $@
+
 tests:
 	tclsh tests/run.tcl
 

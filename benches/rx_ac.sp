@@ -12,6 +12,8 @@
 * drain-source voltage of each LNA device from its nodes (DR2: m1a_vds_v = V(da), m2a_vds_v =
 * V(outp) - V(da), likewise b), and RL*I_D of each side (rl_id_v, vdd - Voutp and vdd - Voutn).
 * Node voltages only: the drawn LNA's extracted devices carry other names than the schematic's.
+* Table: rx_ac.txt in the run folder, gain and S11 from 2.2 to 2.7 GHz (a second sweep, after the
+* figures), for the datasheet's plot.
 
 .include ../spice/botla.spice
 
@@ -73,5 +75,14 @@ if n = 17
 else
   echo "rx_ac: the AC sweep did not return 17 points"
 end
+* The datasheet's curve (scripts/datasheet_plots.py), after every figure: a second sweep,
+* 2.2-2.7 GHz in 10 MHz steps, written to rx_ac.txt in the run folder (frequency, gain_db, s11_db).
+ac lin 51 2.2e9 2.7e9
+let gain_db = db((v(outp) - v(outn)) / v(ant))
+let s11_db = db(2 * v(ant) / v(src) - 1)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rx_ac.txt gain_db s11_db
 .endc
 .end

@@ -14,6 +14,8 @@
 * Taken at 1 MHz, where the rppd's own capacitance turns no part of its impedance reactive (at
 * 2.44 GHz the product falls by the cosine of its phase).
 * The default sparse solver is used: KLU breaks .noise.
+* Table: rx_noise.txt in the run folder, NF from 2.2 to 2.7 GHz (a third noise run, after the
+* figures), for the datasheet's plot.
 
 .include ../spice/botla.spice
 
@@ -68,5 +70,16 @@ if $okv = 1
 else
   echo "rx_noise: the noise sweep did not return 17 points"
 end
+* The datasheet's curve (scripts/datasheet_plots.py), after every figure: a third noise run,
+* 2.2-2.7 GHz in 20 MHz steps (its spectra in plot noise7), NF as above, written to rx_noise.txt
+* in the run folder (frequency, nf_db).
+noise v(outp, outn) Vs lin 26 2.2e9 2.7e9 1
+setplot noise7
+let ers2 = (onoise_rs * inoise_spectrum / onoise_spectrum)^2
+let nf_db = 10 * log10(1 + (inoise_spectrum^2 - ers2) / (4 * 1.380649e-23 * 290 * 50))
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rx_noise.txt nf_db
 .endc
 .end

@@ -10,7 +10,8 @@
 * G(Pav) = 20 log10(A / Vemf); the small-signal value G0 is G at -40 dBm. Figure: ip1db_dbm,
 * the Pav where G first falls 1 dB below G0, linearly interpolated between levels (printed as
 * the top level if the chain has not compressed by then). Extra: g0_db, and gain_db_at_m22
-* (G - G0 at -22 dBm).
+* (G - G0 at -22 dBm). Table: rx_p1db.txt in the run folder, G at each level, for the
+* datasheet's plot.
 
 .include ../spice/botla.spice
 .param pav_dbm=-40
@@ -84,5 +85,15 @@ else
 end
 echo "g0_db = $&g0"
 echo "gain_db_at_m22 = $&gm22"
+* The datasheet's curve (scripts/datasheet_plots.py): G against Pav at the 18 levels, written to
+* rx_p1db.txt in the run folder (pin_dbm, gain_db), from a plot of their own with Pav as its scale.
+setplot new
+let pin_dbm = levels
+let gain_db = gains
+setscale pin_dbm
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rx_p1db.txt gain_db
 .endc
 .end

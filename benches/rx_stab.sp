@@ -13,6 +13,7 @@
 * (Edwards and Sinsky): mu > 1 is unconditional stability, and mu is the distance from the
 * centre of the Smith chart to the nearest unstable load. Figure: mu_min, least over 81 points
 * (40 a decade) from 0.1 to 10 GHz; extra figure mu_min_freq_ghz, where it occurs.
+* Table: rx_stab.txt in the run folder, mu at the 81 points, for the datasheet's plot.
 
 .include ../spice/botla.spice
 .param a1=1 a2=0
@@ -71,5 +72,11 @@ if length(mu) = 81
 else
   echo "rx_stab: the AC sweeps did not return 81 points"
 end
+* The datasheet's curve (scripts/datasheet_plots.py): mu at the 81 points, written to rx_stab.txt
+* in the run folder (frequency, mu).
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rx_stab.txt mu
 .endc
 .end
