@@ -74,10 +74,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=C1P model=cap_cmim w=7.2u l=7.2u m
 C {lab_pin.sym} 1400 610 0 0 {name=l37 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 1400 670 0 0 {name=l38 sig_type=std_logic lab=outp}
 T {C1P: C1 = 79 fF: the smallest that keeps the MOS parasitics under 16% of the 5 C1 tap, so the ratio stays 5.00 +- 2% when the MIM moves +-10%} 1700 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=10.64u l=10.64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=10.705u l=10.705u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 0 830 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {C2P: C2 = 172 fF: completes the tap to 5 C1 with the switch and detector-input capacitance (set by the injsw_ratio bench, centred over the four corners)} 300 780 0 0 0.2 0.2 {}
+T {C2P: C2 = 174 fF: completes the tap to 5 C1 with the switch and detector-input capacitance; set by the injsw_ratio bench to centre the ratio between its extremes over the corners and crossings (4.90 at ss_cold_hv, 5.10 at ss_hot_bcs)} 300 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l41 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 1380 800 0 0 {name=l42 sig_type=std_logic lab=sel_injb}
@@ -94,7 +94,7 @@ C {sg13g2_pr/cap_cmim.sym} 1400 960 0 0 {name=C1N model=cap_cmim w=7.2u l=7.2u m
 C {lab_pin.sym} 1400 930 0 0 {name=l49 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 1400 990 0 0 {name=l50 sig_type=std_logic lab=outn}
 T {C1N: C1, n side, equal to C1P} 1700 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C2N model=cap_cmim w=10.64u l=10.64u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C2N model=cap_cmim w=10.705u l=10.705u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l51 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 0 1150 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {C2N: C2, n side, equal to C2P} 300 1100 0 0 0.2 0.2 {}

@@ -588,3 +588,30 @@ the chosen design through `signoff sim` at every corner.
   the first stage off, so MB1 and MB2 were fully on and RB1 and RB2 each drew about 50 uA. Fix:
   MOFPT2 a PMOS clamping pt2 to vdd. Receive power at tt is now 6.05 mW (was 6.17). rx_stab at
   ss_cold converges without the transient fallback (mu 1.53).
+
+## The sequencer's self-checking bench
+
+### 1. The sequencer's bench missed unknown outputs under Icarus
+- Symptom: while benches/seq_tb.sv was first written, a phase check built on `$isunknown` let a
+  vector with an unknown bit through under Icarus Verilog 13.
+- Cause: not isolated. A short check afterwards (`$isunknown` on a 6-bit part-select holding an x,
+  then a z) read right, so the operand form that misread was not found again.
+- Fix: the reduction `(^v) === 1'bx`, true for any x or z bit, in every unknown-output check of the
+  bench; scripts/seq_tb.tcl fails a log that lost an unknown-output line (tests/test_seq_tb.tcl).
+
+## The injection ratio at the crossings
+
+### 1. injsw_ratio missed its 2% at two crossings
+- Symptom: `make crossings` on the mended gain test: injsw_ratio 4.873 at ss_cold_hv and 4.886 at
+  ff_cold_wcs, against 4.9 to 5.1 (4.931 to 4.992 at CI's corners; 5.06 at ff_hot_lv).
+- Cause: the two paths' transfers move together but not alike over process, supply, temperature
+  and MIM: the reference path 0.649 to 0.705 V/V, the inject path 0.128 to 0.144 V/V, through the
+  switches' resistance and the detector's input capacitance in the tap. Their ratio spans almost
+  the whole +-2%, and C2 had been centred on CI's four corners only, about 0.6% under the centre
+  of the extremes.
+- Attempts (injsw_ratio at CI's four corners and the four crossings, `signoff sim` each):
+  - C2 10.64 -> 10.72 um: 4.907 (ss_cold_hv) to 5.105 (ss_hot_bcs): ss_hot_bcs now over.
+  - C2 10.705 um (174 fF): 4.9007 (ss_cold_hv) to 5.098 (ss_hot_bcs); CI's corners 4.959 to 5.020,
+    tt 4.970. Kept. The crossings' margins are under 0.1%: the spread itself, not the centre, is
+    what a wider margin needs (a smaller share of switch and detector capacitance in the tap,
+    which costs C1 and so the LNA's load).
