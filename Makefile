@@ -64,6 +64,7 @@ check: netlists rtl layout extracted
 
 # Crossings outside CI: each block's shortest bench at the corners of crossings/botla_crossings.toml,
 # and the noise figure with the LNA in the kit's RF MOS mode; doc/crossings.md is written from the logs.
+CROSS_JOBS ?= 4
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_cold_wcs ss_hot_bcs
 CROSS_BENCHES := rx_ac rx_noise rx_stab bias_startup injsw_ratio det_read comp_offset selftest
 CROSS_LOGS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log)) \
@@ -73,7 +74,7 @@ crossings: netlists rtl layout extracted
 	cp build/xschem/*.spice build/crossings/rf/
 	cp build/extracted/merged/*.spice build/crossings/rf/
 	sed -i 's/^\(X\S* .* sg13_lv_nmos .*\)$$/\1 rfmode=1/' build/crossings/rf/botla_lna.spice
-	$(MAKE) --no-print-directory -j4 $(CROSS_LOGS)
+	$(MAKE) --no-print-directory -j$(CROSS_JOBS) $(CROSS_LOGS)
 	tclsh scripts/crossings_doc.tcl build/crossings > doc/crossings.md
 
 build/crossings/%.log:

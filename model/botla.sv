@@ -45,7 +45,7 @@ module botla #(
     parameter real GAIN_2G40_DB = 25.60,    // pin-to-output voltage gain at 2.40 GHz, dB
     parameter real GAIN_2G44_DB = 25.60,    // at 2.44 GHz, dB
     parameter real GAIN_2G48_DB = 24.73,    // at 2.48 GHz, dB
-    parameter real INJ_RATIO    = 4.942,    // injection ratio: ant->det over (outp - outn)->det
+    parameter real INJ_RATIO    = 4.970,    // injection ratio: ant->det over (outp - outn)->det
     parameter real K_DET        = 228.4,    // detector conversion gain: reading = K A^2, 1/V
     parameter real V_ZERO       = 0.4414,   // detector zero level (vdet in the zero phase), V
     parameter real TAU_DET      = 60.2e-9,  // detector first-order time constant, s
@@ -157,7 +157,7 @@ module botla_top #(
     parameter real GAIN_2G40_DB = 25.60,
     parameter real GAIN_2G44_DB = 25.60,
     parameter real GAIN_2G48_DB = 24.73,
-    parameter real INJ_RATIO    = 4.942,
+    parameter real INJ_RATIO    = 4.970,
     parameter real K_DET        = 228.4,
     parameter real V_ZERO       = 0.4414,
     parameter real TAU_DET      = 60.2e-9,

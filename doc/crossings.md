@@ -11,15 +11,15 @@ are CI's rows, printed by signoff against these corners; the closing notes of th
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ff_cold_wcs --samples 0 --out build/crossings/run.bias_startup.ff_cold_wcs
 
-- bias_startup ff_cold_wcs: start_us=0, idd_final_ma=4.7129, idd_off_ua=109.11, wake_us=0.2955
+- bias_startup ff_cold_wcs: start_us=0, idd_final_ma=4.604, idd_off_ua=0.16394, wake_us=0.3055
 - row startup, met on the schematic: 0 us (at most 20) at ff_cold_wcs
-- row wake, met on the schematic: 0.295501 us (at most 5) at ff_cold_wcs
+- row wake, met on the schematic: 0.305499 us (at most 5) at ff_cold_wcs
 
 ## bias_startup.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ff_hot_lv --samples 0 --out build/crossings/run.bias_startup.ff_hot_lv
 
-- bias_startup ff_hot_lv: start_us=0, idd_final_ma=6.8031, idd_off_ua=118.99, wake_us=0.20761
+- bias_startup ff_hot_lv: start_us=0, idd_final_ma=6.7125, idd_off_ua=28.367, wake_us=0.20761
 - row startup, met on the schematic: 0 us (at most 20) at ff_hot_lv
 - row wake, met on the schematic: 0.207607 us (at most 5) at ff_hot_lv
 
@@ -27,15 +27,15 @@ are CI's rows, printed by signoff against these corners; the closing notes of th
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ss_cold_hv --samples 0 --out build/crossings/run.bias_startup.ss_cold_hv
 
-- bias_startup ss_cold_hv: start_us=0, idd_final_ma=4.0786, idd_off_ua=106.48, wake_us=0.32767
+- bias_startup ss_cold_hv: start_us=0, idd_final_ma=3.9722, idd_off_ua=0.0053267, wake_us=0.32766
 - row startup, met on the schematic: 0 us (at most 20) at ss_cold_hv
-- row wake, met on the schematic: 0.327669 us (at most 5) at ss_cold_hv
+- row wake, met on the schematic: 0.327663 us (at most 5) at ss_cold_hv
 
 ## bias_startup.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ss_hot_bcs --samples 0 --out build/crossings/run.bias_startup.ss_hot_bcs
 
-- bias_startup ss_hot_bcs: start_us=0, idd_final_ma=6.2307, idd_off_ua=87.131, wake_us=0.22451
+- bias_startup ss_hot_bcs: start_us=0, idd_final_ma=6.1521, idd_off_ua=8.5229, wake_us=0.22451
 - row startup, met on the schematic: 0 us (at most 20) at ss_hot_bcs
 - row wake, met on the schematic: 0.224507 us (at most 5) at ss_hot_bcs
 
@@ -43,120 +43,120 @@ are CI's rows, printed by signoff against these corners; the closing notes of th
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ff_cold_wcs --samples 0 --out build/crossings/run.comp_offset.ff_cold_wcs
 
-- comp_offset ff_cold_wcs: tsw=1.5473e-06, vd0=5.9105e-05, vd1=-3.4119e-06, offset_signed_mv=0.027847, offset_mv=0.027847, vp0=0.40099, vpmax=0.40133, vpmin=0.39926, vdk0=0.00099999, vdkmax=0.0011043, vdkmin=0.00096446, kick_mv=1.7368, kick_diff_mv=0.10429, vh0=0.40041, vh1=0.40093, cmp3=1.32, hold_step_mv=0.5227, cmp_out_step=1, comp_error_mv=1.5048
-- row comp_error, missed on the schematic: 1.50484 mV (at most 1.5) at ff_cold_wcs
+- comp_offset ff_cold_wcs: tsw=1.5473e-06, vd0=5.6535e-05, vd1=-5.9325e-06, offset_signed_mv=0.025301, offset_mv=0.025301, vp0=0.40096, vpmax=0.40107, vpmin=0.4007, vdk0=0.00099872, vdkmax=0.0010012, vdkmin=0.00098518, kick_mv=0.2617, kick_diff_mv=0.013544, vh0=0.40021, vh1=0.40053, cmp3=1.32, hold_step_mv=0.3226, cmp_out_step=1, comp_error_mv=1.2114
+- row comp_error, met on the schematic: 1.21145 mV (at most 1.5) at ff_cold_wcs
 
 ## comp_offset.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ff_hot_lv --samples 0 --out build/crossings/run.comp_offset.ff_hot_lv
 
-- comp_offset ff_hot_lv: tsw=1.5475e-06, vd0=5.1624e-05, vd1=-1.0903e-05, offset_signed_mv=0.02036, offset_mv=0.02036, vp0=0.40098, vpmax=0.40131, vpmin=0.39955, vdk0=0.00099532, vdkmax=0.0010494, vdkmin=0.00098882, kick_mv=1.4367, kick_diff_mv=0.054056, vh0=0.40042, vh1=0.40094, cmp3=1.08, hold_step_mv=0.527, cmp_out_step=1, comp_error_mv=1.4514
-- row comp_error, met on the schematic: 1.45142 mV (at most 1.5) at ff_hot_lv
+- comp_offset ff_hot_lv: tsw=1.5474e-06, vd0=4.9429e-05, vd1=-1.3092e-05, offset_signed_mv=0.018169, offset_mv=0.018169, vp0=0.40097, vpmax=0.40107, vpmin=0.40073, vdk0=0.00099462, vdkmax=0.0010057, vdkmin=0.00099396, kick_mv=0.232, kick_diff_mv=0.011031, vh0=0.40024, vh1=0.40074, cmp3=1.08, hold_step_mv=0.4958, cmp_out_step=1, comp_error_mv=1.375
+- row comp_error, met on the schematic: 1.375 mV (at most 1.5) at ff_hot_lv
 
 ## comp_offset.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ss_cold_hv --samples 0 --out build/crossings/run.comp_offset.ss_cold_hv
 
-- comp_offset ss_cold_hv: tsw=1.5475e-06, vd0=6.0657e-05, vd1=-1.85e-06, offset_signed_mv=0.029403, offset_mv=0.029403, vp0=0.40099, vpmax=0.40122, vpmin=0.39998, vdk0=0.0010004, vdkmax=0.0010524, vdkmin=0.00096453, kick_mv=1.0157, kick_diff_mv=0.052021, vh0=0.40033, vh1=0.40069, cmp3=1.32, hold_step_mv=0.3525, cmp_out_step=1, comp_error_mv=1.2839
-- row comp_error, met on the schematic: 1.28392 mV (at most 1.5) at ss_cold_hv
+- comp_offset ss_cold_hv: tsw=1.5475e-06, vd0=5.7758e-05, vd1=-4.7142e-06, offset_signed_mv=0.026522, offset_mv=0.026522, vp0=0.40097, vpmax=0.40105, vpmin=0.40076, vdk0=0.00099916, vdkmax=0.0010016, vdkmin=0.00098895, kick_mv=0.2013, kick_diff_mv=0.010212, vh0=0.4002, vh1=0.40032, cmp3=1.32, hold_step_mv=0.1259, cmp_out_step=1, comp_error_mv=1.0126
+- row comp_error, met on the schematic: 1.01263 mV (at most 1.5) at ss_cold_hv
 
 ## comp_offset.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ss_hot_bcs --samples 0 --out build/crossings/run.comp_offset.ss_hot_bcs
 
-- comp_offset ss_hot_bcs: tsw=1.5478e-06, vd0=5.3515e-05, vd1=-8.9915e-06, offset_signed_mv=0.022262, offset_mv=0.022262, vp0=0.40099, vpmax=0.40115, vpmin=0.4002, vdk0=0.00098901, vdkmax=0.0010109, vdkmin=0.00098586, kick_mv=0.7889, kick_diff_mv=0.021938, vh0=0.40028, vh1=0.40063, cmp3=1.08, hold_step_mv=0.3522, cmp_out_step=1, comp_error_mv=1.2464
-- row comp_error, met on the schematic: 1.2464 mV (at most 1.5) at ss_hot_bcs
+- comp_offset ss_hot_bcs: tsw=1.5478e-06, vd0=5.042e-05, vd1=-1.2084e-05, offset_signed_mv=0.019168, offset_mv=0.019168, vp0=0.40097, vpmax=0.40104, vpmin=0.40082, vdk0=0.00098791, vdkmax=0.00099291, vdkmin=0.00098649, kick_mv=0.1521, kick_diff_mv=0.0050028, vh0=0.4002, vh1=0.40039, cmp3=1.08, hold_step_mv=0.1968, cmp_out_step=1, comp_error_mv=1.071
+- row comp_error, met on the schematic: 1.07097 mV (at most 1.5) at ss_hot_bcs
 
 ## det_read.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml det_read --corner ff_cold_wcs --samples 0 --out build/crossings/run.det_read.ff_cold_wcs
 
-- det_read ff_cold_wcs: cal_ant_pin=0.49337, cal_inj_pin=0.92926, vz=0.43256, vr=0.4653, vi=0.47229, vsz=0.43304, vsmz=0.053774, vsr=0.44328, vhk0=0.43257, vhk1=0.44067, vpre=0.024411, cmpp=1.32, vdh=0.0069692, cmph=1.32, tset=8.1828e-07, idd=-0.00037255, v_zero=0.43256, read_ref=32.747, read_inj=39.736, settle_us=0.079532, vdiff_high_mv=6.9692, cmp_out_high=1, margin_mv=8.0926, pre_mv=24.411, cmp_pre=1, gain_s_vdet=3.198, i_offset_ua=2.8476, offset_before_mv=2276.7, power_uw=491.77, vz2=0.43256 and 10 more
+- det_read ff_cold_wcs: cal_ant_pin=0.49337, cal_inj_pin=0.92923, vz=0.43254, vr=0.467, vi=0.47388, vsz=0.43303, vsmz=0.053773, vsr=0.44329, vhk0=0.43247, vhk1=0.44064, vpre=0.026249, cmpp=1.32, vdh=0.0069564, cmph=1.32, tset=8.1421e-07, idd=-0.00037255, v_zero=0.43254, read_ref=34.459, read_inj=41.337, settle_us=0.075461, vdiff_high_mv=6.9564, cmp_out_high=1, margin_mv=8.1659, pre_mv=26.249, cmp_pre=1, gain_s_vdet=3.3608, i_offset_ua=2.8476, offset_before_mv=2392.5, power_uw=491.76, vz2=0.43254 and 10 more
 
 ## det_read.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml det_read --corner ff_hot_lv --samples 0 --out build/crossings/run.det_read.ff_hot_lv
 
-- det_read ff_hot_lv: cal_ant_pin=0.49346, cal_inj_pin=0.93727, vz=0.38271, vr=0.39193, vi=0.39323, vsz=0.38283, vsmz=0.042064, vsr=0.38624, vhk0=0.38278, vhk1=0.38765, vpre=0.004066, cmpp=1.08, vdh=0.0010881, cmph=1.08, tset=8.8578e-07, idd=-0.00034385, v_zero=0.38272, read_ref=9.2131, read_inj=10.518, settle_us=0.14702, vdiff_high_mv=1.0881, cmp_out_high=1, margin_mv=4.8674, pre_mv=4.066, cmp_pre=1, gain_s_vdet=2.7051, i_offset_ua=-0.2091, offset_before_mv=-141.41, power_uw=371.36, vz2=0.38271 and 10 more
+- det_read ff_hot_lv: cal_ant_pin=0.49346, cal_inj_pin=0.93725, vz=0.38272, vr=0.39248, vi=0.39374, vsz=0.38283, vsmz=0.042064, vsr=0.38625, vhk0=0.38271, vhk1=0.38757, vpre=0.0045998, cmpp=1.08, vdh=0.00092649, cmph=1.08, tset=8.8499e-07, idd=-0.00034383, v_zero=0.38272, read_ref=9.7576, read_inj=11.012, settle_us=0.14624, vdiff_high_mv=0.92649, cmp_out_high=1, margin_mv=4.8645, pre_mv=4.5998, cmp_pre=1, gain_s_vdet=2.8592, i_offset_ua=-0.20909, offset_before_mv=-149.45, power_uw=371.34, vz2=0.38272 and 10 more
 
 ## det_read.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml det_read --corner ss_cold_hv --samples 0 --out build/crossings/run.det_read.ss_cold_hv
 
-- det_read ss_cold_hv: cal_ant_pin=0.49365, cal_inj_pin=0.92928, vz=0.49775, vr=0.53456, vi=0.54268, vsz=0.49784, vsmz=0.047578, vsr=0.50887, vhk0=0.49774, vhk1=0.50582, vpre=0.028469, cmpp=1.32, vdh=0.008082, cmph=1.32, tset=8.2848e-07, idd=-0.0003314, v_zero=0.49775, read_ref=36.808, read_inj=44.927, settle_us=0.089733, vdiff_high_mv=8.082, cmp_out_high=1, margin_mv=8.0774, pre_mv=28.469, cmp_pre=1, gain_s_vdet=3.3355, i_offset_ua=1.5957, offset_before_mv=1330.6, power_uw=437.45, vz2=0.49775 and 10 more
+- det_read ss_cold_hv: cal_ant_pin=0.49365, cal_inj_pin=0.92925, vz=0.49777, vr=0.53658, vi=0.54443, vsz=0.49784, vsmz=0.047578, vsr=0.50889, vhk0=0.49775, vhk1=0.50596, vpre=0.030387, cmpp=1.32, vdh=0.0079173, cmph=1.32, tset=8.1904e-07, idd=-0.00033138, v_zero=0.49777, read_ref=38.811, read_inj=46.662, settle_us=0.080285, vdiff_high_mv=7.9173, cmp_out_high=1, margin_mv=8.2049, pre_mv=30.387, cmp_pre=1, gain_s_vdet=3.512, i_offset_ua=1.5957, offset_before_mv=1401, power_uw=437.42, vz2=0.49777 and 10 more
 
 ## det_read.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml det_read --corner ss_hot_bcs --samples 0 --out build/crossings/run.det_read.ss_hot_bcs
 
-- det_read ss_hot_bcs: cal_ant_pin=0.49358, cal_inj_pin=0.9371, vz=0.4447, vr=0.45675, vi=0.45859, vsz=0.4441, vsmz=0.037056, vsr=0.4483, vhk0=0.4451, vhk1=0.44984, vpre=0.0067397, cmpp=1.08, vdh=0.0016381, cmph=1.08, tset=8.3484e-07, idd=-0.00030366, v_zero=0.4447, read_ref=12.049, read_inj=13.895, settle_us=0.096087, vdiff_high_mv=1.6381, cmp_out_high=1, margin_mv=4.7353, pre_mv=6.7397, cmp_pre=1, gain_s_vdet=2.8681, i_offset_ua=-1.1855, offset_before_mv=-850.03, power_uw=327.95, vz2=0.4447 and 10 more
+- det_read ss_hot_bcs: cal_ant_pin=0.49358, cal_inj_pin=0.9371, vz=0.44455, vr=0.45746, vi=0.45902, vsz=0.44411, vsmz=0.037058, vsr=0.44825, vhk0=0.44457, vhk1=0.44927, vpre=0.0078911, cmpp=1.08, vdh=0.001274, cmph=1.08, tset=8.8346e-07, idd=-0.00030356, v_zero=0.44455, read_ref=12.917, read_inj=14.473, settle_us=0.14471, vdiff_high_mv=1.2739, cmp_out_high=1, margin_mv=4.7008, pre_mv=7.8911, cmp_pre=1, gain_s_vdet=3.1202, i_offset_ua=-1.1851, offset_before_mv=-924.44, power_uw=327.85, vz2=0.44455 and 10 more
 
 ## injsw_ratio.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ff_cold_wcs --samples 0 --out build/crossings/run.injsw_ratio.ff_cold_wcs
 
-- injsw_ratio ff_cold_wcs: ref_mag=0.68996, inj_mag=0.14122, ratio=4.8857
-- row injsw_ratio, missed on the schematic: 4.88571 (at least 4.9, at most 5.1) at ff_cold_wcs
+- injsw_ratio ff_cold_wcs: ref_mag=0.68996, inj_mag=0.14043, ratio=4.9133
+- row injsw_ratio, met on the schematic: 4.91333 (at least 4.9, at most 5.1) at ff_cold_wcs
 
 ## injsw_ratio.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ff_hot_lv --samples 0 --out build/crossings/run.injsw_ratio.ff_hot_lv
 
-- injsw_ratio ff_hot_lv: ref_mag=0.64941, inj_mag=0.12836, ratio=5.0594
-- row injsw_ratio, met on the schematic: 5.05942 (at least 4.9, at most 5.1) at ff_hot_lv
+- injsw_ratio ff_hot_lv: ref_mag=0.64941, inj_mag=0.12764, ratio=5.088
+- row injsw_ratio, met on the schematic: 5.08797 (at least 4.9, at most 5.1) at ff_hot_lv
 
 ## injsw_ratio.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ss_cold_hv --samples 0 --out build/crossings/run.injsw_ratio.ss_cold_hv
 
-- injsw_ratio ss_cold_hv: ref_mag=0.70512, inj_mag=0.1447, ratio=4.873
-- row injsw_ratio, missed on the schematic: 4.873 (at least 4.9, at most 5.1) at ss_cold_hv
+- injsw_ratio ss_cold_hv: ref_mag=0.70512, inj_mag=0.14388, ratio=4.9007
+- row injsw_ratio, met on the schematic: 4.90066 (at least 4.9, at most 5.1) at ss_cold_hv
 
 ## injsw_ratio.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ss_hot_bcs --samples 0 --out build/crossings/run.injsw_ratio.ss_hot_bcs
 
-- injsw_ratio ss_hot_bcs: ref_mag=0.66694, inj_mag=0.13157, ratio=5.0691
-- row injsw_ratio, met on the schematic: 5.06912 (at least 4.9, at most 5.1) at ss_hot_bcs
+- injsw_ratio ss_hot_bcs: ref_mag=0.66694, inj_mag=0.13082, ratio=5.098
+- row injsw_ratio, met on the schematic: 5.09803 (at least 4.9, at most 5.1) at ss_hot_bcs
 
 ## rx_ac.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_ac.ff_cold_wcs
 
-- rx_ac ff_cold_wcs: m1a_vds_v=0.58835, m1b_vds_v=0.58835, m2a_vds_v=0.44513, m2b_vds_v=0.44513, rl_id_v=0.28652, gain_db=23.845, s11_db=-7.8444, imbalance_db=0.010944, phase_deg=180.38..180.41, pin_gate_db=15.862, lna_db=7.9835
-- row gain, met on the schematic: 23.8454 dB (at least 14) at ff_cold_wcs
-- row s11, met on the schematic: -7.84439 dB (at most -7) at ff_cold_wcs
-- row imbalance, met on the schematic: 0.0109435 dB (at most 1) at ff_cold_wcs
+- rx_ac ff_cold_wcs: m1a_vds_v=0.58835, m1b_vds_v=0.58835, m2a_vds_v=0.44513, m2b_vds_v=0.44513, rl_id_v=0.28652, gain_db=23.846, s11_db=-7.8448, imbalance_db=0.010946, phase_deg=180.38..180.41, pin_gate_db=15.862, lna_db=7.9844
+- row gain, met on the schematic: 23.846 dB (at least 14) at ff_cold_wcs
+- row s11, met on the schematic: -7.8448 dB (at most -7) at ff_cold_wcs
+- row imbalance, met on the schematic: 0.0109462 dB (at most 1) at ff_cold_wcs
 - row phase, met on the schematic: 180.412 deg (at least 172, at most 188) at ff_cold_wcs; 2 values from 180.38 to 180.41
 
 ## rx_ac.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_ac.ff_hot_lv
 
-- rx_ac ff_hot_lv: m1a_vds_v=0.38142, m1b_vds_v=0.38142, m2a_vds_v=0.34763, m2b_vds_v=0.34763, rl_id_v=0.35095, gain_db=22.009, s11_db=-7.2982, imbalance_db=0.015582, phase_deg=180.71..180.73, pin_gate_db=15.05, lna_db=6.9116
-- row gain, met on the schematic: 22.0089 dB (at least 14) at ff_hot_lv
-- row s11, met on the schematic: -7.29823 dB (at most -7) at ff_hot_lv
-- row imbalance, met on the schematic: 0.0155818 dB (at most 1) at ff_hot_lv
+- rx_ac ff_hot_lv: m1a_vds_v=0.38142, m1b_vds_v=0.38142, m2a_vds_v=0.34763, m2b_vds_v=0.34763, rl_id_v=0.35095, gain_db=22.009, s11_db=-7.2979, imbalance_db=0.015584, phase_deg=180.71..180.73, pin_gate_db=15.049, lna_db=6.9119
+- row gain, met on the schematic: 22.0088 dB (at least 14) at ff_hot_lv
+- row s11, met on the schematic: -7.29788 dB (at most -7) at ff_hot_lv
+- row imbalance, met on the schematic: 0.0155839 dB (at most 1) at ff_hot_lv
 - row phase, met on the schematic: 180.726 deg (at least 172, at most 188) at ff_hot_lv; 2 values from 180.71 to 180.73
 
 ## rx_ac.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_ac.ss_cold_hv
 
-- rx_ac ss_cold_hv: m1a_vds_v=0.52141, m1b_vds_v=0.52141, m2a_vds_v=0.5517, m2b_vds_v=0.5517, rl_id_v=0.24688, gain_db=24.044, s11_db=-9.743, imbalance_db=0.0097151, phase_deg=180.36..180.39, pin_gate_db=16.805, lna_db=7.2395
-- row gain, met on the schematic: 24.0444 dB (at least 14) at ss_cold_hv
-- row s11, met on the schematic: -9.74295 dB (at most -7) at ss_cold_hv
-- row imbalance, met on the schematic: 0.00971508 dB (at most 1) at ss_cold_hv
+- rx_ac ss_cold_hv: m1a_vds_v=0.52141, m1b_vds_v=0.52141, m2a_vds_v=0.5517, m2b_vds_v=0.5517, rl_id_v=0.24688, gain_db=24.045, s11_db=-9.7433, imbalance_db=0.0097178, phase_deg=180.36..180.39, pin_gate_db=16.805, lna_db=7.2403
+- row gain, met on the schematic: 24.045 dB (at least 14) at ss_cold_hv
+- row s11, met on the schematic: -9.74331 dB (at most -7) at ss_cold_hv
+- row imbalance, met on the schematic: 0.00971783 dB (at most 1) at ss_cold_hv
 - row phase, met on the schematic: 180.392 deg (at least 172, at most 188) at ss_cold_hv; 2 values from 180.36 to 180.39
 
 ## rx_ac.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_ac.ss_hot_bcs
 
-- rx_ac ss_hot_bcs: m1a_vds_v=0.30306, m1b_vds_v=0.30306, m2a_vds_v=0.45466, m2b_vds_v=0.45466, rl_id_v=0.32228, gain_db=20.878, s11_db=-6.1451, imbalance_db=0.01405, phase_deg=180.68..180.71, pin_gate_db=14.683, lna_db=6.1479
+- rx_ac ss_hot_bcs: m1a_vds_v=0.30306, m1b_vds_v=0.30306, m2a_vds_v=0.45466, m2b_vds_v=0.45466, rl_id_v=0.32228, gain_db=20.878, s11_db=-6.1449, imbalance_db=0.014052, phase_deg=180.68..180.71, pin_gate_db=14.683, lna_db=6.1481
 - row gain, met on the schematic: 20.878 dB (at least 14) at ss_hot_bcs
-- row s11, missed on the schematic: -6.14509 dB (at most -7) at ss_hot_bcs
-- row imbalance, met on the schematic: 0.01405 dB (at most 1) at ss_hot_bcs
+- row s11, missed on the schematic: -6.14495 dB (at most -7) at ss_hot_bcs
+- row imbalance, met on the schematic: 0.014052 dB (at most 1) at ss_hot_bcs
 - row phase, met on the schematic: 180.706 deg (at least 172, at most 188) at ss_hot_bcs; 2 values from 180.68 to 180.71
 
 ## rx_noise.ff_cold_wcs
@@ -164,116 +164,116 @@ are CI's rows, printed by signoff against these corners; the closing notes of th
     signoff sim crossings/botla_crossings.toml rx_noise --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_noise.ff_cold_wcs
 
 - rx_noise ff_cold_wcs: nf_db=2.3752, pin_gate_db=15.862, rppd_noise_ratio=1
-- row nf, met on the schematic: 2.37517 dB (at most 5.5) at ff_cold_wcs
+- row nf, met on the schematic: 2.37516 dB (at most 5.5) at ff_cold_wcs
 
 ## rx_noise.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_noise.ff_hot_lv
 
-- rx_noise ff_hot_lv: nf_db=5.49, pin_gate_db=15.05, rppd_noise_ratio=1
-- row nf, met on the schematic: 5.49002 dB (at most 5.5) at ff_hot_lv
+- rx_noise ff_hot_lv: nf_db=5.49, pin_gate_db=15.049, rppd_noise_ratio=1
+- row nf, met on the schematic: 5.49001 dB (at most 5.5) at ff_hot_lv
 
 ## rx_noise.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_noise.ss_cold_hv
 
 - rx_noise ss_cold_hv: nf_db=2.4289, pin_gate_db=16.805, rppd_noise_ratio=1
-- row nf, met on the schematic: 2.42886 dB (at most 5.5) at ss_cold_hv
+- row nf, met on the schematic: 2.42885 dB (at most 5.5) at ss_cold_hv
 
 ## rx_noise.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_noise.ss_hot_bcs
 
-- rx_noise ss_hot_bcs: nf_db=5.5865, pin_gate_db=14.683, rppd_noise_ratio=1
-- row nf, missed on the schematic: 5.58646 dB (at most 5.5) at ss_hot_bcs
+- rx_noise ss_hot_bcs: nf_db=5.5864, pin_gate_db=14.683, rppd_noise_ratio=1
+- row nf, missed on the schematic: 5.58644 dB (at most 5.5) at ss_hot_bcs
 
 ## rx_noise.ss_hot_rfmode
 
     signoff sim crossings/botla_rfmode.toml rx_noise --corner ss_hot --samples 0 --out build/crossings/run.rx_noise.ss_hot_rfmode
 
 - rx_noise ss_hot: nf_db=4.5354, pin_gate_db=16.75, rppd_noise_ratio=1
-- row nf, met on the schematic: 4.53539 dB (at most 5.5) at ss_hot
+- row nf, met on the schematic: 4.53536 dB (at most 5.5) at ss_hot
 
 ## rx_noise.tt_rfmode
 
     signoff sim crossings/botla_rfmode.toml rx_noise --corner tt --samples 0 --out build/crossings/run.rx_noise.tt_rfmode
 
 - rx_noise tt: nf_db=3.8073, pin_gate_db=15.755, rppd_noise_ratio=1
-- row nf, met on the schematic: 3.80734 dB (at most 5.5) at tt
+- row nf, met on the schematic: 3.80732 dB (at most 5.5) at tt
 
 ## rx_stab.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_stab.ff_cold_wcs
 
-- rx_stab ff_cold_wcs: mu_min=1.5455, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.5455 (at least 1) at ff_cold_wcs
+- rx_stab ff_cold_wcs: mu_min=1.5448, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.54482 (at least 1) at ff_cold_wcs
 
 ## rx_stab.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_stab.ff_hot_lv
 
-- rx_stab ff_hot_lv: mu_min=1.7217, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.72167 (at least 1) at ff_hot_lv
+- rx_stab ff_hot_lv: mu_min=1.721, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.72099 (at least 1) at ff_hot_lv
 
 ## rx_stab.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_stab.ss_cold_hv
 
-- rx_stab ss_cold_hv: mu_min=1.5366, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.53657 (at least 1) at ss_cold_hv
+- rx_stab ss_cold_hv: mu_min=1.5359, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.5359 (at least 1) at ss_cold_hv
 
 ## rx_stab.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_stab.ss_hot_bcs
 
-- rx_stab ss_hot_bcs: mu_min=1.7058, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.70581 (at least 1) at ss_hot_bcs
+- rx_stab ss_hot_bcs: mu_min=1.7052, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.70516 (at least 1) at ss_hot_bcs
 
 ## selftest.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml selftest --corner ff_cold_wcs --samples 0 --out build/crossings/run.selftest.ff_cold_wcs
 
-- selftest ff_cold_wcs: run_s=388.6, pass_flag=1, flag_us=1.794, settle_us=0.11244, gain_error_db=0.70247, v_zero=0.41068, read_ref_mv=51.184, read_inj_mv=545.31, inferred_db=24.255, rf_gain_db=24.957, ant_mv=12.5, vdiff_min_mv=493.97, vdiff_max_mv=494.44, hold_step_mv=0.061102, decisions=16
+- selftest ff_cold_wcs: run_s=397, pass_flag=1, flag_us=1.794, settle_us=0.10754, gain_error_db=0.90751, v_zero=0.41068, read_ref_mv=53.912, read_inj_mv=547.83, inferred_db=24.049, rf_gain_db=24.956, ant_mv=12.5, vdiff_min_mv=493.74, vdiff_max_mv=494.11, hold_step_mv=0.06499, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ff_cold_wcs
 - row selftest, met on the schematic: 1 (at least 1) at ff_cold_wcs
 - row selftest_time, met on the schematic: 1.79397 us (at most 2) at ff_cold_wcs
-- row detector_settle, met on the schematic: 0.112439 us (at most 0.5) at ff_cold_wcs
-- row gain_inferred, met on the schematic: 0.702475 dB (at most 1.5) at ff_cold_wcs
-- row hold_step, met on the schematic: 0.0611019 mV (at most 1.5) at ff_cold_wcs
+- row detector_settle, met on the schematic: 0.107536 us (at most 0.5) at ff_cold_wcs
+- row gain_inferred, met on the schematic: 0.907515 dB (at most 1.5) at ff_cold_wcs
+- row hold_step, met on the schematic: 0.06499 mV (at most 1.5) at ff_cold_wcs
 
 ## selftest.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml selftest --corner ff_hot_lv --samples 0 --out build/crossings/run.selftest.ff_hot_lv
 
-- selftest ff_hot_lv: run_s=384.4, pass_flag=1, flag_us=1.794, settle_us=0.68798, gain_error_db=0.47728, v_zero=0.42791, read_ref_mv=13.815, read_inj_mv=116.17, inferred_db=23.227, rf_gain_db=22.75, ant_mv=12.705, vdiff_min_mv=101.86, vdiff_max_mv=102.5, hold_step_mv=0.37708, decisions=16
+- selftest ff_hot_lv: run_s=395.77, pass_flag=1, flag_us=1.794, settle_us=0.15342, gain_error_db=0.39362, v_zero=0.42791, read_ref_mv=14.647, read_inj_mv=120.81, inferred_db=23.143, rf_gain_db=22.749, ant_mv=12.705, vdiff_min_mv=105.39, vdiff_max_mv=106.2, hold_step_mv=0.62396, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ff_hot_lv
 - row selftest, met on the schematic: 1 (at least 1) at ff_hot_lv
 - row selftest_time, met on the schematic: 1.794 us (at most 2) at ff_hot_lv
-- row detector_settle, missed on the schematic: 0.687984 us (at most 0.5) at ff_hot_lv
-- row gain_inferred, met on the schematic: 0.477278 dB (at most 1.5) at ff_hot_lv
-- row hold_step, met on the schematic: 0.377078 mV (at most 1.5) at ff_hot_lv
+- row detector_settle, met on the schematic: 0.153422 us (at most 0.5) at ff_hot_lv
+- row gain_inferred, met on the schematic: 0.39362 dB (at most 1.5) at ff_hot_lv
+- row hold_step, met on the schematic: 0.623959 mV (at most 1.5) at ff_hot_lv
 
 ## selftest.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml selftest --corner ss_cold_hv --samples 0 --out build/crossings/run.selftest.ss_cold_hv
 
-- selftest ss_cold_hv: run_s=387.9, pass_flag=1, flag_us=1.794, settle_us=0.12078, gain_error_db=0.048674, v_zero=0.46483, read_ref_mv=47.045, read_inj_mv=609.99, inferred_db=25.108, rf_gain_db=25.156, ant_mv=11.551, vdiff_min_mv=562.36, vdiff_max_mv=562.67, hold_step_mv=0.49837, decisions=16
+- selftest ss_cold_hv: run_s=411.38, pass_flag=1, flag_us=1.794, settle_us=0.10941, gain_error_db=0.26891, v_zero=0.46484, read_ref_mv=49.861, read_inj_mv=614.46, inferred_db=24.887, rf_gain_db=25.156, ant_mv=11.551, vdiff_min_mv=564.18, vdiff_max_mv=564.39, hold_step_mv=0.384, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ss_cold_hv
 - row selftest, met on the schematic: 1 (at least 1) at ss_cold_hv
 - row selftest_time, met on the schematic: 1.794 us (at most 2) at ss_cold_hv
-- row detector_settle, met on the schematic: 0.120776 us (at most 0.5) at ss_cold_hv
-- row gain_inferred, met on the schematic: 0.0486735 dB (at most 1.5) at ss_cold_hv
-- row hold_step, met on the schematic: 0.498369 mV (at most 1.5) at ss_cold_hv
+- row detector_settle, met on the schematic: 0.109406 us (at most 0.5) at ss_cold_hv
+- row gain_inferred, met on the schematic: 0.268913 dB (at most 1.5) at ss_cold_hv
+- row hold_step, met on the schematic: 0.384005 mV (at most 1.5) at ss_cold_hv
 
 ## selftest.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml selftest --corner ss_hot_bcs --samples 0 --out build/crossings/run.selftest.ss_hot_bcs
 
-- selftest ss_hot_bcs: run_s=398.7, pass_flag=1, flag_us=1.794, settle_us=0.31324, gain_error_db=1.6466, v_zero=0.48133, read_ref_mv=12.086, read_inj_mv=117, inferred_db=23.838, rf_gain_db=22.192, ant_mv=12.474, vdiff_min_mv=103.86, vdiff_max_mv=104.58, hold_step_mv=0.43956, decisions=16
+- selftest ss_hot_bcs: run_s=289.34, pass_flag=1, flag_us=1.794, settle_us=0.301, gain_error_db=1.4545, v_zero=0.4813, read_ref_mv=13.121, read_inj_mv=121.52, inferred_db=23.646, rf_gain_db=22.192, ant_mv=12.474, vdiff_min_mv=107.5, vdiff_max_mv=108.08, hold_step_mv=0.49451, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ss_hot_bcs
 - row selftest, met on the schematic: 1 (at least 1) at ss_hot_bcs
 - row selftest_time, met on the schematic: 1.79405 us (at most 2) at ss_hot_bcs
-- row detector_settle, met on the schematic: 0.313236 us (at most 0.5) at ss_hot_bcs
-- row gain_inferred, missed on the schematic: 1.64659 dB (at most 1.5) at ss_hot_bcs
-- row hold_step, met on the schematic: 0.439563 mV (at most 1.5) at ss_hot_bcs
+- row detector_settle, met on the schematic: 0.301001 us (at most 0.5) at ss_hot_bcs
+- row gain_inferred, met on the schematic: 1.45449 dB (at most 1.5) at ss_hot_bcs
+- row hold_step, met on the schematic: 0.494507 mV (at most 1.5) at ss_hot_bcs
 

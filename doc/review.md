@@ -4,7 +4,10 @@ Each finding of the plan's design review (DR1 to DR13) with the run or test that
 project, and its result at the typical corner (tt: 1.2 V, 27 C), as first answered on the first whole
 chain (schematics only, gear at 20 ps; 2026-12-21). The second table answers the review of that
 chain (R1 to R9) on the present design: the detector, comparator, injection switch and balun from
-their schematics, the LNA and its bias from their drawn layouts, extracted (capacitance only).
+their schematics, the LNA and its bias from their drawn layouts, extracted (capacitance only); its
+"CI" figures are from the whole run of commit c6b36c9 that the README's results table gives. The
+DR rows' results are those first answers; the R rows and the README give the present figures
+(R1 answers DR11, R3 and R4 answer DR8 and DR10, R8 answers DR13).
 "signoff sim" runs name the bench and corner; "CI" means `signoff run signoff/botla.toml` in
 `make check`.
 
@@ -28,15 +31,15 @@ their schematics, the LNA and its bias from their drawn layouts, extracted (capa
 
 | finding | run or test in this project | result |
 |---|---|---|
-| R1 whole-chain transients read the RF gain 2 to 3 dB low | every transient that carries the tone sources benches/tone_step.inc (trap, 15 ps; rx_p1db 10 ps); row tran_accuracy (the receive chain's transient gain at 2.44 GHz against AC, every corner); the edge runs print the transient's RF gain beside the AC search's | tran_accuracy 0.038 / 0.067 / 0.003 / 0.013 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... tran_accuracy --corner C`); edge transients 12.45 / 12.31 / 12.15 / 12.64 dB where the search set 12.5, 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5; decision_low 0 and decision_high 1 at every corner (`signoff sim ... selftest_edge --corner C`) |
-| R2 ss_cold runs from the transient fallback | botla_det and botla_comp define every node while off (memory and reset switches closed, off-state clamps; doc/failures.md 11); rx_stab and every bench at ss_cold from a converged operating point | rx_stab mu 1.62 / 1.54 / 1.53 / 1.71 (tt / ss_hot / ss_cold / ff_cold); the whole CI run (README) printed no note of ngspice's transient fallback for any bench |
-| R3 the held reference moves 65 mV | the comparator's inputs each drive their own PMOS follower (doc/failures.md 13); selftest prints hold_step_mv, row hold_step (1.5 mV) at every corner; comp_offset's held-input step in the row comp_error | hold_step 0.25 / 0.74 / 4.36 / 0.32 mV at tt / ss_hot / ss_cold / ff_cold (ss_cold pending: the vdet follower clips), 0.16 to 0.31 mV over 5 samples at tt; comp_error 1.33 / 1.16 / 1.20 / 1.69 mV (ff_cold pending) |
-| R4 vdet creeps through an NMOS at its limit | transmission-gate readout and hold switches with matched dummies; detector_settle at every corner | settle 0.157 / 0.254 / 0.510 / 0.106 us at tt / ss_hot / ss_cold / ff_cold (ss_cold pending), 0.147 to 0.172 us over 5 samples at tt; gain error 0.44 / 0.78 / 0.68 / 0.03 dB, 0.05 to 0.65 dB over 5 samples |
-| R5 no-tone margin not built | zero level held at the zero phase's end and kicked up by a deliberate 5.7 to 6.9 mV (CK from zb to vhold, CKD on vdet); 4 presence samples in the reference phase, 3 of 4 needed; pass = present and votes >= 9; rows no_tone (every corner) and rx_off (tt) | no_tone 0 at all four corners; rx_off 0 at tt; seq_cosim: 9 votes pass, 8 fail, no tone fails |
-| R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner | 4.94 / 4.97 / 4.93 / 4.99 at tt / ss_hot / ss_cold / ff_cold (whole CI run); crossings 4.87 to 5.07 |
-| R7 S11 margin thin before layout | ctune re-centred between the cap corners on the drawn LNA's extracted gate capacitance (13.1 um) | S11 -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold / ff_cold (`signoff sim ... rx_ac --corner C`); crossings: -6.15 dB at ss, 1.08 V, 125 C, bcs (pending, doc/crossings.md) |
-| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | in the whole CI run (README): one whole-chain transient 249 to 436 s with 22 sharing 8 cores (selftest 329 to 367 s); CI 1352 s wall, 150 CPU-minutes on 8 cores. Not measured: a run alone on one core |
-| R9 the detector loses its headroom at ss_cold | det_headroom bench and row (least Vds - Vdsat of the signal-path devices in the zero phase, >= 50 mV, every corner); replica and cascode biases rebuilt (doc/failures.md 16) | 82.3 / 45.8 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (from -367 mV at ss_cold): pending |
+| R1 whole-chain transients read the RF gain 2 to 3 dB low | every transient that carries the tone sources benches/tone_step.inc (trap, 15 ps; rx_p1db 10 ps); row tran_accuracy (the receive chain's transient gain at 2.44 GHz against AC, every corner); the edge runs print the transient's RF gain beside the AC search's | tran_accuracy 0.038 / 0.067 / 0.003 / 0.013 dB at tt / ss_hot / ss_cold / ff_cold; edge transients 12.45 / 12.31 / 12.15 / 12.64 dB where the search set 12.5, 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5; decision_low 0 and decision_high 1 at every corner (CI) |
+| R2 ss_cold runs from the transient fallback | botla_det and botla_comp define every node while off (memory and reset switches closed, off-state clamps; doc/failures.md 11); the comparator's second stage clamped to vdd while off (doc/failures.md 22) | rx_stab mu 1.62 / 1.54 / 1.53 / 1.71 (tt / ss_hot / ss_cold / ff_cold); the whole CI run printed no note of ngspice's transient fallback for any bench |
+| R3 the held reference moves 65 mV | the comparator's inputs each drive their own PMOS follower (doc/failures.md 13); hold and readout switches 4x, 0.2 pF on the comparator's second-stage outputs (22); selftest prints hold_step_mv, row hold_step (1.5 mV) at every corner; comp_offset's held-input step in the row comp_error; DR10's crossing ff_hot_lv in `make crossings` | hold_step 0.21 / 1.04 / 1.45 / 0.39 mV at tt / ss_hot / ss_cold / ff_cold, 0.13 to 0.26 mV over 5 samples at tt; comp_error 1.09 / 0.99 / 0.97 / 1.37 mV (CI); ff_hot_lv crossing: hold_step 0.62 mV, comp_error 1.38 mV (doc/crossings.md) |
+| R4 vdet creeps through an NMOS at its limit | transmission-gate readout and hold switches with matched dummies, 4x (doc/failures.md 22); the OTA's input pair 140u; detector_settle at every corner | settle 0.144 / 0.236 / 0.484 / 0.096 us at tt / ss_hot / ss_cold / ff_cold, 0.13 to 0.17 us over 5 samples at tt; gain error 0.32 / 0.58 / 0.39 / 0.22 dB, 0.11 to 0.56 dB over 5 samples (CI); crossings 0.11 to 0.30 us, gain error up to 1.45 dB at ss_hot_bcs |
+| R5 no-tone margin not built | zero level held at the zero phase's end and kicked up by a deliberate 5.7 to 6.9 mV (CK from zb to vhold, CKD on vdet); 4 presence samples in the reference phase, 3 of 4 needed; pass = present and votes >= 9; rows no_tone (every corner) and rx_off (tt) | no_tone 0 at all four corners (readings -0.48 to +0.43 mV); rx_off 0 at tt (CI); seq_tb: 9 votes pass, 8 fail, no tone fails |
+| R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner; C2 centred between the extremes of the corners and crossings (doc/failures.md, the injection ratio) | 4.970 / 5.003 / 4.959 / 5.020 at tt / ss_hot / ss_cold / ff_cold (CI); crossings 4.9007 to 5.098 |
+| R7 S11 margin thin before layout | ctune re-centred between the cap corners on the drawn LNA's extracted gate capacitance (13.1 um) | S11 -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold / ff_cold (CI); crossings: -6.14 dB at ss, 1.08 V, 125 C, bcs (pending, doc/crossings.md) |
+| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | in the whole CI run of commit c6b36c9 (README), with the crossings sharing the machine: one whole-chain transient 350 to 370 s (selftest run_s); CI 1483 s wall, 130 CPU-minutes on 8 cores. Not measured: a run alone on one core (DR13's 6 minutes) |
+| R9 the detector loses its headroom at ss_cold | det_headroom bench and row (least Vds - Vdsat of the signal-path devices in the zero phase, >= 50 mV, every corner); replica and cascode biases rebuilt (doc/failures.md 16, 21) | 82.3 / 39.4 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (from -367 mV at ss_cold): pending after three attempts; the gain test meets its rows at every corner and crossing regardless |
 
 ## A second review of the plan
 

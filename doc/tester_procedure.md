@@ -1,0 +1,142 @@
+# BOTLA gain test: tester procedure
+
+This is how a production tester runs BOTLA's built-in gain test. It applies one CW tone to the
+antenna pin and reads one flag. The design and its figures are in `doc/datasheet.md`. Every figure
+below names the run that made it. Figures marked (transistors) come from the whole CI run named in
+the datasheet: LNA and bias extracted, the other blocks schematic, the sequencer co-simulated from
+its RTL. Figures marked (model) come from the real-number model (`make sweeps`,
+`doc/decision_sweep.md`).
+
+## What the test decides
+
+The test compares two readings of one square-law detector:
+- the antenna tone itself (reference path);
+- the LNA's differential output through a 5:1 capacitive divider (inject path).
+
+The flag is 1 when the inject reading exceeds the held reference reading in at least 9 of 16
+comparator samples, and a tone was seen at all (presence check). The decision point is set by the
+divider, not by the tone level:
+
+    gain at the decision point = 20 log10(5) = 13.98 dB (pin to differential LNA output)
+
+- Measured decision point (model, `doc/decision_sweep.md`): the flag flips between 13.85 and
+  14.06 dB over the four corners.
+- Decision rows (transistors, rows decision_low and decision_high):
+  - a part whose gain is set to 12.5 dB fails at every corner;
+  - one set to 15.5 dB passes at every corner.
+- A BOTLA at its own gain is 22.5 to 26 dB over the corners, 8 dB or more above the decision point
+  (datasheet, row gain).
+
+## Equipment
+
+- **RF source:** CW at 2.440 GHz, frequency within 1 MHz. Level -30 dBm available power into
+  50 ohm at the antenna pin, after the fixture's loss is calibrated out. Level accuracy +-2 dB
+  (see "Tone level" below).
+- **Clock:** 32 MHz on clk, from the microcontroller's own clock or the tester. The sequence
+  is counted in cycles, so a slower clock only lengthens the test.
+- **Digital pins:** rst_n and start (drive); done and pass (read). Each logic 1 is vdd.
+- **Supply:** 1.08 to 1.32 V on vdd, with a current meter. Receive-mode current is about 5 mA at
+  1.2 V, 27 C.
+
+## Tone level
+
+- **Level range:** the decision does not depend on the level, as long as the tone is seen and the
+  detector does not clip.
+- **Low end (model):** the presence check needs a tone of at least -36 dBm (-39 dBm at ss_cold).
+  Under that, the flag stays 0, as with no tone.
+- **High end (model):** for a part at BOTLA's own gain (24 to 27 dB), the inferred gain stays
+  within 0.5 dB up to -26 to -30 dBm (by corner; -30 dBm at ss_cold). Above that, its inject
+  reading reaches the detector's ceiling and reads lower, but the part still passes. A part near
+  the decision point has an inject reading about 10 dB smaller. At 15.5 and 12.5 dB the flag and
+  the inferred gain hold up to -20 dBm at every corner.
+- **Margin:** -30 dBm +-2 dB keeps the decision right at every corner. Only the inferred gain of a
+  strong part, which the flag does not use, loses accuracy at the top of that range.
+- **Frequency:** hold the frequency to the one the limits are set for. The gain at 2.48 GHz is
+  0.6 to 1.5 dB lower than at 2.44 GHz over the corners (0.87 dB at tt; AC of the model bench's
+  block runs, `make sweeps`).
+
+## Contact check (before the gain test)
+
+1. **Supply contacts:** with rx_en = 1 and the test idle, the supply current must be within the
+   receive-mode range of the datasheet: 3.57 to 5.84 mA over the four corners (transient runs of
+   the model bench, `make sweeps`), 3.97 to 6.71 mA at the crossings (bias_startup,
+   doc/crossings.md). With rx_en = 0 it draws under 10 uA at the four corners (8.5 uA at ss_hot)
+   and up to 28 uA at ff, 1.08 V, 125 C. A part drawing under 1 mA with rx_en = 1 has its receiver
+   off or a supply contact open.
+2. **Antenna contact:** the antenna pin has no DC path (series tuning capacitor), so no DC check
+   reaches it. The gain test's presence check covers it: with no tone reaching the pin the flag
+   is 0 at every corner (row no_tone, transistors). An open antenna contact therefore reads as a
+   fail, never as a pass.
+
+## Sequence and timing
+
+1. Power up. Set rx_en = 1 (the receiver on) and wait at least 20 us after the supply ramp ends
+   (row startup: the bias starts within 5 us at every corner; wake from rx_en's rise 0.26 us at tt).
+2. Apply the tone. Wait until it is settled at the pin (the source's own settling; the chip needs
+   nothing more).
+3. Hold rst_n high (rst_n = 0 resets the sequencer: all outputs 0, done = pass = 0).
+4. Raise start. Any rising edge works; start is synchronised by two flops.
+5. Wait for done = 1. It rises 57 to 58 clock edges after start: 1.794 us at 32 MHz in the
+   transistor runs, 1.78 to 1.81 us in seq_tb over the start's phase. Read pass once done is 1,
+   at the earliest 2.0 us after start. A tester that does not watch done waits 2.0 us.
+6. done and pass hold until the next start. A start while the test runs is ignored. A new start
+   clears done and pass and runs the test again.
+
+While the test runs, the receiver stays on. The test blocks add about 0.34 mA of supply current
+(model bench, tt).
+
+## Guard band
+
+The inferred gain error is the difference between the gain that the readings imply,
+20 log10(5 sqrt(read_inj / read_ref)), and the transistors' RF gain in the same run:
+- row gain_inferred: at most 1.5 dB;
+- measured: 0.22 to 0.58 dB over the four corners and 0.11 to 0.56 dB over 5 mismatch samples
+  at tt (transistors, selftest); up to 1.45 dB at the crossing ss, 1.08 V, 125 C with bcs
+  passives (doc/crossings.md).
+
+The flag itself is decided at 13.85 to 14.06 dB of true gain (model). So:
+- A part that passes has a gain of at least 12.5 dB. That is guaranteed by the rows decision_low
+  and decision_high at every corner; the model puts it at 13.85 dB or more.
+- A part that fails has a gain under 15.5 dB.
+- The specification's gain limit is 14 dB. A pass therefore does not prove 14 dB by itself: parts
+  between 12.5 and 15.5 dB may go either way.
+- BOTLA's own gain is at least 22.5 dB at every corner. The test is a screen for gross faults that
+  cost 8 dB or more, such as a dead LNA, a lost bias or an open balun winding; a dead LNA half
+  costs only 6 dB and passes. It is not a measurement of the specification's limit.
+- Tie the 14 dB limit to the design and the corners (the datasheet), not to this flag.
+
+## Retest rules
+
+- pass = 1: the part passes. No retest.
+- pass = 0: check the tone at the fixture (level and frequency) and the contact check, then run
+  the test once more (a new start). Reject the part if it fails again.
+- A part must not be retested more than once per insertion. Two fails with a good tone and good
+  contacts mean the receive gain is under about 15.5 dB or the tone does not reach the pin.
+
+## Optional band-edge run
+
+The same procedure with the tone at 2.400 GHz and then at 2.480 GHz checks the gain at the band
+edges:
+- The decision point stays 20 log10(5) = 13.98 dB of the gain at that frequency. The divider is
+  capacitive, so its ratio does not depend on the frequency (4.96 to 5.02 over the corners at
+  2.44 GHz, row injsw_ratio).
+- The model's gain is interpolated between its fitted 2.40, 2.44 and 2.48 GHz points. Its decision
+  against gain is the one of `doc/decision_sweep.md`: the sweep sets all three gain points alike,
+  so the flip at 13.85 to 14.06 dB holds at any tone frequency in the band.
+- At the band edges BOTLA's gain is 22.5 dB or more at every corner (rx_ac, least over
+  2.40-2.48 GHz). The band-edge run screens the same gross faults at the edges, plus a detuned
+  input match.
+
+## What the test cannot see
+
+- **Balance (imbalance and phase between outp and outn).** The inject path reads outp - outn, so
+  a gain lost on one side shows only as half of it. A phase error up to tens of degrees barely
+  changes |outp - outn|. Balance rests on the design (rows imbalance and phase, with mismatch
+  samples).
+- **S11 (input match).** A mismatched input lowers the gain, and that part shows. The match
+  itself is not measured. If the tester needs S11, it measures it with a network analyser on a
+  sample.
+- **Gain away from the tone's frequency.** Only the tone's frequency is tested; the optional
+  band-edge run adds 2.40 and 2.48 GHz.
+- **Noise figure, compression, stability.** These are not tested. They rest on the design, the
+  corners and the rows of the datasheet.
