@@ -47,19 +47,18 @@ cause and fix), `crossings.md` and `crossings_notes.md` (the crossings outside C
 
 ## Results
 
-All figures below come from one whole `.ci/run` (`make check`) in a clean clone of commit c6b36c9
-beside shared/, with an empty HOME, on 2026-12-22, while `make crossings` shared the machine:
-`signoff/botla.toml` met 38 of its 39 spec items (det_headroom open, on `signoff/pending`);
-`signoff/botla_lna.toml` and `signoff/botla_bias.toml` ended SIGNOFF PASS; 395 of the project's own
-tests passed, 0 failed; CI time 1483 s wall and 7801 s of CPU (130 CPU-minutes) on 8 cores. In that
-run the faults check of `signoff/botla.toml` stopped on a fault patch (injsw_tap_cap_as_c1) that no
-longer applied to the re-sized injection switch, so its verdict was SIGNOFF FAIL; the patch was
-mended in the next commit, which changes no circuit. Source of each figure: the LNA and its bias
-extracted from their layouts (capacitance only), the balun model, injection switch, detector and
-comparator from their schematics, the sequencer co-simulated from its RTL (extracted, in the
-table); the test blocks alone (schematic); the real-number model (model); the sequencer in Icarus
-and routed by the kit's OpenROAD flow. signoff words the status of each transistor row "on the
-schematic" because some of the chip's cells are schematics. The datasheet (`doc/datasheet.md`)
+All figures below come from one whole `.ci/run` (`make check`) in a clean clone of commit 655304b
+beside shared/, with an empty HOME, on 2026-12-22, on an otherwise idle machine: SIGNOFF OPEN for
+`signoff/botla.toml` (38 of its 39 spec items met, det_headroom open on `signoff/pending`; faults 3
+of 3 caught), SIGNOFF PASS for `signoff/botla_lna.toml` and `signoff/botla_bias.toml`; 395 of the
+project's own tests passed, 0 failed; CI time 1460 s wall and 9338 s of CPU (156 CPU-minutes) on 8
+cores. Its spec figures are identical to those of the run of commit c6b36c9 (values.csv compared),
+whose faults check had stopped on a fault patch that no longer applied. Source of each figure: the
+LNA and its bias extracted from their layouts (capacitance only), the balun model, injection switch,
+detector and comparator from their schematics, the sequencer co-simulated from its RTL (extracted,
+in the table); the test blocks alone (schematic); the real-number model (model); the sequencer in
+Icarus and routed by the kit's OpenROAD flow. signoff words the status of each transistor row "on
+the schematic" because some of the chip's cells are schematics. The datasheet (`doc/datasheet.md`)
 gives min, typ and max of every row from the same run.
 
 | row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | source |
@@ -105,8 +104,10 @@ Beside the rows, from the same run: the edge transients read 12.45 / 12.31 / 12.
 gain where the AC search set 12.5 dB, and 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5 dB
 (tt / ss_hot / ss_cold / ff_cold). The gain test's reference reading is 28.2 / 19.7 / 44.8 / 33.1 mV
 and its inject reading 378 / 184 / 526 / 503 mV from zero levels of 0.43 to 0.45 V. One whole-chain
-transient took 350 to 370 s of wall time (selftest, run_s) with the other benches and the
-crossings sharing 8 cores; the model's gain test took 0.036 s (model, run_s). No run needed
+transient took 338 to 366 s of wall time (selftest, run_s) with the other benches sharing 8 cores,
+and 326 s alone on one core at tt (`signoff sim signoff/botla.toml selftest --corner tt --samples 0`
+on the idle machine: 5 min 31 s for the whole command); the model's gain test took 0.023 s
+(model, run_s). No run needed
 ngspice's transient fallback for its operating point.
 
 Crossings outside CI (`make crossings`, doc/crossings.md, doc/crossings_notes.md): S11 -6.14 dB

@@ -80,12 +80,12 @@ passives wcs), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 ## Where the figures come from
 
 Unless a line says otherwise, every figure below is from one whole run of `.ci/run` (`make check`)
-on a clean clone of commit c6b36c9 beside shared/, with an empty HOME, on 2026-12-22 (the run of the
-README's results table): `signoff/botla.toml` met 38 of its 39 spec items (det_headroom open);
-`signoff/botla_lna.toml` and `signoff/botla_bias.toml` ended SIGNOFF PASS. That run's faults check
-stopped on a fault patch that no longer applied; it was mended without a circuit change. The
-figures are signoff's own (build/signoff/botla/spec/values.csv and the benches' logs of that
-run). Source, in the tables:
+on a clean clone of commit 655304b beside shared/, with an empty HOME, on 2026-12-22 (the run of the
+README's results table): `signoff/botla.toml` met 38 of its 39 spec items (det_headroom open) and
+caught its 3 faults; `signoff/botla_lna.toml` and `signoff/botla_bias.toml` ended SIGNOFF PASS.
+Its spec figures are identical to those of the run of commit c6b36c9 (values.csv compared). The
+figures are signoff's own (build/signoff/botla/spec/values.csv and the benches' logs of that run).
+Source, in the tables:
 - **extracted**: the whole chip (spice/botla.spice) with the LNA core and its bias extracted from
   their Magic layouts (capacitance only), the balun model, and the injection switch, detector and
   comparator from their schematics; the sequencer co-simulated from its RTL in the gain-test runs.
@@ -246,9 +246,10 @@ blocks are named; the whole chip's AC gain, with the test blocks attached and of
 blocks' load, which the model leaves out. Between its fitted points the model's gain is within
 0.08 to 0.16 dB of AC at 2.42 and 2.46 GHz (interp_error_db).
 
-Run time, measured in one run (the CI run above): the model's gain test in Icarus 0.036 s
-(model.run_s), its block runs 131 s (model.blocks_s), against 350 to 370 s for one whole-chain
-transient of the same test (selftest.run_s, four corners, the machine shared).
+Run time, measured in one run (the CI run above): the model's gain test in Icarus 0.023 s
+(model.run_s), its block runs 127 s (model.blocks_s), against 338 to 366 s for one whole-chain
+transient of the same test (selftest.run_s, four corners, 8 cores shared by CI's benches); the
+same transient alone on one core at tt took 326 s.
 
 The model's decision sweeps (doc/decision_sweep.md, `make sweeps`): against gain at -30 dBm the
 flag flips at 13.94 / 13.88 / 13.85 / 14.06 dB (tt / ss_hot / ss_cold / ff_cold) with the votes

@@ -491,6 +491,9 @@ Each entry: symptom, cause, fix.
     zero phase had to grow from 8 to 12 cycles for the no-tone case (18): flag at 1.794 us.
 - Result: 402 to 505 s a run with 4 to 10 runs sharing 8 cores (selftest, selftest_edge); the
   6-minute budget is met only on a machine with spare cores, not in a full wave.
+- Later, on the mended gain test (commit 655304b): the tt selftest alone on one core of an idle
+  machine took 326 s of transient (run_s), 5 min 31 s for the whole `signoff sim` command; 338 to
+  366 s a run in CI's wave on 8 cores. Within the 6-minute budget.
 
 ### 21. Detector headroom: three attempts after the first mends (R9, row det_headroom)
 Starting point, the committed design (`signoff sim signoff/botla.toml det_headroom --corner C`):

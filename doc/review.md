@@ -5,7 +5,7 @@ project, and its result at the typical corner (tt: 1.2 V, 27 C), as first answer
 chain (schematics only, gear at 20 ps; 2026-12-21). The second table answers the review of that
 chain (R1 to R9) on the present design: the detector, comparator, injection switch and balun from
 their schematics, the LNA and its bias from their drawn layouts, extracted (capacitance only); its
-"CI" figures are from the whole run of commit c6b36c9 that the README's results table gives. The
+"CI" figures are from the whole run of commit 655304b that the README's results table gives. The
 DR rows' results are those first answers; the R rows and the README give the present figures
 (R1 answers DR11, R3 and R4 answer DR8 and DR10, R8 answers DR13).
 "signoff sim" runs name the bench and corner; "CI" means `signoff run signoff/botla.toml` in
@@ -38,7 +38,7 @@ DR rows' results are those first answers; the R rows and the README give the pre
 | R5 no-tone margin not built | zero level held at the zero phase's end and kicked up by a deliberate 5.7 to 6.9 mV (CK from zb to vhold, CKD on vdet); 4 presence samples in the reference phase, 3 of 4 needed; pass = present and votes >= 9; rows no_tone (every corner) and rx_off (tt) | no_tone 0 at all four corners (readings -0.48 to +0.43 mV); rx_off 0 at tt (CI); seq_tb: 9 votes pass, 8 fail, no tone fails |
 | R6 DR6's ratio not in CI | row injsw_ratio, 5.00 +- 2%, every corner; C2 centred between the extremes of the corners and crossings (doc/failures.md, the injection ratio) | 4.970 / 5.003 / 4.959 / 5.020 at tt / ss_hot / ss_cold / ff_cold (CI); crossings 4.9007 to 5.098 |
 | R7 S11 margin thin before layout | ctune re-centred between the cap corners on the drawn LNA's extracted gate capacitance (13.1 um) | S11 -12.63 / -11.98 / -9.57 / -9.10 dB at tt / ss_hot / ss_cold / ff_cold (CI); crossings: -6.14 dB at ss, 1.08 V, 125 C, bcs (pending, doc/crossings.md) |
-| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | in the whole CI run of commit c6b36c9 (README), with the crossings sharing the machine: one whole-chain transient 350 to 370 s (selftest run_s); CI 1483 s wall, 130 CPU-minutes on 8 cores. Not measured: a run alone on one core (DR13's 6 minutes) |
+| R8 CI time | merged-finger extraction of the drawn blocks (120 LNA instances to 4), 15 ps trap step, vntol and abstol eased; each lever measured in doc/failures.md (20) | in the whole CI run of commit 655304b (README): one whole-chain transient 338 to 366 s with CI's benches sharing 8 cores (selftest run_s); CI 1460 s wall, 156 CPU-minutes on 8 cores. DR13: the selftest transient at tt alone on one core, idle machine, 326 s (5 min 31 s for the whole `signoff sim ... selftest --corner tt --samples 0`): within 6 minutes |
 | R9 the detector loses its headroom at ss_cold | det_headroom bench and row (least Vds - Vdsat of the signal-path devices in the zero phase, >= 50 mV, every corner); replica and cascode biases rebuilt (doc/failures.md 16, 21) | 82.3 / 39.4 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (from -367 mV at ss_cold): pending after three attempts; the gain test meets its rows at every corner and crossing regardless |
 
 ## A second review of the plan
