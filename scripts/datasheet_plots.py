@@ -291,6 +291,20 @@ def save(plt, fig, out):
     Image.open(buf).convert("RGB").quantize(colors=256).save(out, optimize=True)
 
 
+def finish(plt, fig, note, out, left=0.0):
+    """The run's note under the figure, the layout fitted above it, and the PNG written."""
+    low = footnote(fig, note)
+    fig.tight_layout(rect=(left, low, 1, 1))
+    save(plt, fig, out)
+
+
+def label_pair(a1, a2, ylabels, locs):
+    """The y labels and legends of a figure's two side-by-side panels."""
+    for ax, ylabel, loc in zip((a1, a2), ylabels, locs):
+        ax.set_ylabel(ylabel)
+        ax.legend(fontsize=7, loc=loc)
+
+
 def band(ax):
     ax.axvspan(*BAND_GHZ, color="0.9", zorder=0)
 
@@ -310,14 +324,9 @@ def plot_gain_s11(plt, data, feet, lim, corners, out):
     a1.axhline(BUDGET["gain_db"], color="0.4", ls=":", lw=1, label=f"budget >= {BUDGET['gain_db']:g} dB")
     a2.axhline(lim["s11_db"], color="k", ls="--", lw=1, label=f"spec <= {lim['s11_db']:g} dB")
     a2.axhline(BUDGET["s11_db"], color="0.4", ls=":", lw=1, label=f"budget <= {BUDGET['s11_db']:g} dB")
-    a1.set_ylabel("gain |Voutp - Voutn| / |Vant| (dB)")
-    a2.set_ylabel("S11 (dB)")
-    a1.legend(fontsize=7, loc="lower center")
-    a2.legend(fontsize=7, loc="lower left")
+    label_pair(a1, a2, ("gain |Voutp - Voutn| / |Vant| (dB)", "S11 (dB)"), ("lower center", "lower left"))
     fig.suptitle("Receive gain and S11 (band 2.40-2.48 GHz shaded)", fontsize=11)
-    low = footnote(fig, f"bench rx_ac (its second sweep, 2.2-2.7 GHz): {feet['rx_ac']}")
-    fig.tight_layout(rect=(0, low, 1, 1))
-    save(plt, fig, out)
+    finish(plt, fig, f"bench rx_ac (its second sweep, 2.2-2.7 GHz): {feet['rx_ac']}", out)
 
 
 def plot_freq(plt, data, feet, lim, corners, out, bench, key, ylabel, title, spec_text, budget, logx=False):
@@ -337,9 +346,7 @@ def plot_freq(plt, data, feet, lim, corners, out, bench, key, ylabel, title, spe
     ax.grid(True, lw=0.3, which="both")
     ax.legend(fontsize=8)
     ax.set_title(title, fontsize=11)
-    low = footnote(fig, f"bench {bench}: {feet[bench]}")
-    fig.tight_layout(rect=(0, low, 1, 1))
-    save(plt, fig, out)
+    finish(plt, fig, f"bench {bench}: {feet[bench]}", out)
 
 
 def plot_p1db(plt, data, feet, lim, corners, out):
@@ -356,14 +363,9 @@ def plot_p1db(plt, data, feet, lim, corners, out):
         ax.axvline(lim["ip1db_dbm"], color="k", ls="--", lw=1, label=f"stretch: IP1dB >= {lim['ip1db_dbm']:g} dBm")
         ax.set_xlabel("available input power (dBm)")
         ax.grid(True, lw=0.3)
-    a1.set_ylabel("gain at 2.44 GHz (dB)")
-    a2.set_ylabel("gain less its value at -40 dBm (dB)")
-    a1.legend(fontsize=7, loc="lower left")
-    a2.legend(fontsize=7, loc="lower left")
+    label_pair(a1, a2, ("gain at 2.44 GHz (dB)", "gain less its value at -40 dBm (dB)"), ("lower left", "lower left"))
     fig.suptitle("Compression at 2.44 GHz (transient, Fourier term of Voutp - Voutn)", fontsize=11)
-    low = footnote(fig, f"bench rx_p1db: {feet['rx_p1db']}; IP1dB as the bench prints it")
-    fig.tight_layout(rect=(0, low, 1, 1))
-    save(plt, fig, out)
+    finish(plt, fig, f"bench rx_p1db: {feet['rx_p1db']}; IP1dB as the bench prints it", out)
 
 
 def plot_selftest(plt, data, feet, corners, out):
@@ -391,9 +393,7 @@ def plot_selftest(plt, data, feet, corners, out):
     a3.set_yticks([0, 1])
     a3.legend(fontsize=7, loc="upper left")
     a3.set_xlabel("time (us)")
-    low = footnote(fig, f"bench selftest, sequencer co-simulated: {feet['selftest']}")
-    fig.tight_layout(rect=(0.04, low, 1, 1))
-    save(plt, fig, out)
+    finish(plt, fig, f"bench selftest, sequencer co-simulated: {feet['selftest']}", out, left=0.04)
 
 
 def plot_sweep(plt, sweep, out):
@@ -430,10 +430,8 @@ def plot_sweep(plt, sweep, out):
     a1.set_title("10 to 18 dB", fontsize=9)
     a1.legend(fontsize=7, loc="upper left")
     fig.suptitle("Gain-test decision against gain, -30 dBm tone", fontsize=11)
-    low = footnote(fig, "real-number model (model/botla.sv with the sequencer, Icarus) on each corner's fitted "
-                  "parameters: make sweeps, build/sweeps/decision_sweep.csv; not a transistor run")
-    fig.tight_layout(rect=(0, low, 1, 1))
-    save(plt, fig, out)
+    finish(plt, fig, "real-number model (model/botla.sv with the sequencer, Icarus) on each corner's fitted "
+           "parameters: make sweeps, build/sweeps/decision_sweep.csv; not a transistor run", out)
 
 
 def draw(runs, doc, sweep):

@@ -48,8 +48,8 @@ The tester's procedure is in `doc/tester_procedure.md`.
 
 | pin | direction | type | voltage range | function |
 |---|---|---|---|---|
-| ant | in | RF, AC-coupled (series tuning capacitor, no DC path) | 0 V DC; test tone -30 dBm (10 mV peak at the matched pin) | antenna, 50 ohm |
-| outp, outn | out | RF, differential | DC about vdd - 0.3 V (rppd loads); each loaded by the next stage, 100 fF | LNA outputs, in antiphase |
+| ant | in | RF, AC-coupled (series tuning capacitor, no DC path) | 0 V DC; test tone -30 dBm (9.9 mV peak at the pin, tt: the model bench's chain run in the CI run, extracted) | antenna, 50 ohm |
+| outp, outn | out | RF, differential | DC vdd - 0.22 to 0.30 V (rppd loads: rx_ac's rl_id_v over the corners in the CI run, extracted); each loaded by the next stage, 100 fF | LNA outputs, in antiphase |
 | rx_en | in | digital, vdd domain | 0 / vdd | receiver enable: bias, LNA; 0 = power-down |
 | clk | in | digital clock | 0 / vdd, 32 MHz | sequencer clock |
 | rst_n | in | digital, asynchronous, active low | 0 / vdd | sequencer reset: every test output 0, done = pass = 0 |

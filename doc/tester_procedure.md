@@ -24,8 +24,8 @@ divider, not by the tone level:
 - Decision rows (transistors, rows decision_low and decision_high):
   - a part whose gain is set to 12.5 dB fails at every corner;
   - one set to 15.5 dB passes at every corner.
-- A BOTLA at its own gain is 22.5 to 26 dB over the corners, 8 dB or more above the decision point
-  (datasheet, row gain).
+- A BOTLA at its own gain is 22.5 to 25.5 dB over the corners, 8 dB or more above the decision
+  point (row gain, transistors).
 
 ## Equipment
 
@@ -35,8 +35,8 @@ divider, not by the tone level:
 - **Clock:** 32 MHz on clk, from the microcontroller's own clock or the tester. The sequence
   is counted in cycles, so a slower clock only lengthens the test.
 - **Digital pins:** rst_n and start (drive); done and pass (read). Each logic 1 is vdd.
-- **Supply:** 1.08 to 1.32 V on vdd, with a current meter. Receive-mode current is about 5 mA at
-  1.2 V, 27 C.
+- **Supply:** 1.08 to 1.32 V on vdd, with a current meter. Receive-mode current is 5.04 mA at
+  1.2 V, 27 C (rx_power, transistors).
 
 ## Tone level
 
@@ -71,7 +71,8 @@ divider, not by the tone level:
 ## Sequence and timing
 
 1. Power up. Set rx_en = 1 (the receiver on) and wait at least 20 us after the supply ramp ends
-   (row startup: the bias starts within 5 us at every corner; wake from rx_en's rise 0.26 us at tt).
+   (row startup: 0 us at every corner against its 20 us; row wake: 0.26 us from rx_en's rise at
+   tt; transistors).
 2. Apply the tone. Wait until it is settled at the pin (the source's own settling; the chip needs
    nothing more).
 3. Hold rst_n high (rst_n = 0 resets the sequencer: all outputs 0, done = pass = 0).
