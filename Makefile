@@ -46,7 +46,7 @@ extracted: $(MERGED)
 build/extracted/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_extracted.tcl
 	@mkdir -p build/extracted/merged
 	signoff extract signoff/$*.toml $*
-	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@
+	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@ build/xschem/$*.spice
 
 rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv

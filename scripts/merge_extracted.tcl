@@ -14,11 +14,16 @@
 # with all four terminals on one net (shorted dummies) are dropped: they join no two nets. Every
 # other line (capacitors, resistors, the floating-net ties) is kept as it is, so all of Magic's
 # capacitance stays.
-# Usage: tclsh scripts/merge_extracted.tcl IN.spice OUT.spice
+# With the schematic's netlist as a third argument, a merged instance takes the name of the one
+# schematic device with its model, L, gate, bulk, source and drain nets and total width (m W), so
+# benches can probe devices of a drawn block as on its schematic; an instance that matches none,
+# or more than one, keeps its XM number.
+# Usage: tclsh scripts/merge_extracted.tcl IN.spice OUT.spice ?SCHEMATIC.spice?
 # Exit 1 on a missing input, a MOS line it can't read, or a file with no subcircuit.
-lassign $argv in out
-if {$in eq "" || $out eq ""} { puts stderr "usage: merge_extracted.tcl IN.spice OUT.spice"; exit 1 }
+lassign $argv in out sch
+if {$in eq "" || $out eq ""} { puts stderr "usage: merge_extracted.tcl IN.spice OUT.spice ?SCHEMATIC.spice?"; exit 1 }
 if {![file readable $in]} { puts stderr "merge_extracted: no file '$in'"; exit 1 }
+if {$sch ne "" && ![file readable $sch]} { puts stderr "merge_extracted: no schematic '$sch'"; exit 1 }
 set f [open $in]; set text [read $f]; close $f
 
 # SPICE number with an SI suffix -> double
@@ -31,13 +36,54 @@ proc num {s} {
 }
 
 # join continuation lines
-set lines {}
-foreach line [split $text \n] {
-    if {[string match "+*" $line] && [llength $lines]} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
+proc joined {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
     }
+    return $lines
+}
+set lines [joined $text]
+
+# schematic devices: name -> {model l gate b d s width}
+set schdev [dict create]
+if {$sch ne ""} {
+    set f [open $sch]; set stext [read $f]; close $f
+    foreach line [joined $stext] {
+        set t [string trim $line]
+        if {![regexp -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(lv|hv)_(nmos|pmos))\M(.*)$} $t -> name d gate s b model - - rest]} continue
+        set w ""; set l ""; set m 1
+        regexp -nocase {\mw=(\S+)} $rest -> w
+        regexp -nocase {\ml=(\S+)} $rest -> l
+        regexp -nocase {\mm=(\S+)} $rest -> m
+        if {[catch { set wt [expr {[num $w] * [num $m]}]; set lv [num $l] } err]} {
+            puts stderr "merge_extracted: $err in the schematic: $t"; exit 1
+        }
+        if {[string compare $d $s] > 0} { lassign [list $s $d] d s }
+        dict set schdev $name [list $model $lv $gate $b $d $s $wt]
+    }
+}
+
+# the schematic name of a merged group, or "" where none or several match
+proc schname {g} {
+    upvar #0 schdev schdev
+    set hits {}
+    dict with g {
+        set wt [expr {[num $w] * $m}]
+        dict for {name dev} $schdev {
+            lassign $dev smodel sl sgate sb sd ss swt
+            if {$smodel eq $model && abs($sl - [num $l]) <= 1e-3 * $sl && $sgate eq $gate && $sb eq $b
+                && $sd eq $d && $ss eq $s && abs($swt - $wt) <= 0.01 * $swt} {
+                lappend hits $name
+            }
+        }
+    }
+    if {[llength $hits] != 1} { return "" }
+    return [lindex $hits 0]
 }
 
 set outlines {}
@@ -46,14 +92,28 @@ set order {}
 set subckts 0
 set merged 0
 set dropped 0
+set named 0
 proc flush {} {
     upvar #0 outlines outlines groups groups order order
+    upvar #0 named named
     set i 0
+    set names {}
+    set taken [dict create]
     foreach key $order {
+        set name [schname [dict get $groups $key]]
+        lappend names $name
+        if {$name ne ""} { dict incr taken $name }
+    }
+    foreach key $order name $names {
         set g [dict get $groups $key]
+        if {$name eq "" || [dict get $taken $name] > 1} {
+            set name XM$i
+        } else {
+            incr named
+        }
         dict with g {
-            lappend outlines [format "XM%d %s %s %s %s %s w=%s l=%s ng=%s m=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g%s" \
-                $i $d $gate $s $b $model $w $l $ng $m \
+            lappend outlines [format "%s %s %s %s %s %s w=%s l=%s ng=%s m=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g%s" \
+                $name $d $gate $s $b $model $w $l $ng $m \
                 [expr {$ad / $m}] [expr {$as / $m}] [expr {$pd / $m}] [expr {$ps / $m}] $extra]
         }
         incr i
@@ -114,4 +174,4 @@ set fh [open $out w]
 puts $fh "* [file tail $out]: written by scripts/merge_extracted.tcl from $in, parallel MOS fingers merged"
 puts $fh [join $outlines \n]
 close $fh
-puts "merge_extracted: $in -> $out: $merged fingers joined to the instance of their device, $dropped shorted dummies dropped"
+puts "merge_extracted: $in -> $out: $merged fingers joined to the instance of their device, $dropped shorted dummies dropped, $named instances named after the schematic"

@@ -2,7 +2,8 @@
 # that the bench's .control block writes with wrdata (wr_singlescale, wr_vecnames).
 #
 #   tclsh scripts/selftest_post.tcl                 run folder $SIGNOFF_DIR, file selftest.txt
-#   tclsh scripts/selftest_post.tcl edge            files edge_low.txt and edge_high.txt
+#   tclsh scripts/selftest_post.tcl edge            files edge_low.txt and edge_high.txt; edge_error_db
+#                                                   is the larger of their gain errors
 #   tclsh scripts/selftest_post.tcl notone          file notone.txt: a run with no tone (flag only)
 #   tclsh scripts/selftest_post.tcl FILE ?FILE?     explicit files (tests)
 #
@@ -265,11 +266,16 @@ proc selftest::main {argv} {
         set r [analyse [file join $dir notone.txt] $vdd 0]
         show $r {pass_notone pass_flag flag_notone_us flag_us read_ref_notone_mv read_ref_mv read_inj_notone_mv read_inj_mv}
     } elseif {$argv eq "edge"} {
+        set errors {}
         foreach side {low high} {
             set r [analyse [file join $dir edge_$side.txt] $vdd]
             show $r [list pass_$side pass_flag gain_${side}_db rf_gain_db inferred_${side}_db inferred_db \
-                         read_ref_${side}_mv read_ref_mv read_inj_${side}_mv read_inj_mv]
+                         read_ref_${side}_mv read_ref_mv read_inj_${side}_mv read_inj_mv \
+                         error_${side}_db gain_error_db]
+            if {[dict exists $r gain_error_db]} { lappend errors [dict get $r gain_error_db] }
         }
+        # the worse edge; none where either run gave no inferred gain
+        if {[llength $errors] == 2} { puts [format "edge_error_db = %.6g" [tcl::mathfunc::max {*}$errors]] }
     } elseif {[llength $argv] == 0} {
         show [analyse [file join $dir selftest.txt] $vdd] $all
     } else {

@@ -58,3 +58,16 @@ check "merge_extracted fails on a missing input" [expr {$code != 0}]
 set fh [open $dir/empty.spice w]; puts $fh "* nothing"; close $fh
 lassign [run_script $merge $dir/empty.spice $dir/e.spice] code out
 check "merge_extracted fails on a file with no subcircuit" [expr {$code != 0}]
+# with the schematic: XMn (3 x 4u, drain and source named the other way) and XMp (2 x 2u by m)
+# name their merged instances; XMoff and XMtwin1 both fit X4, so it keeps its number; X7 (1u)
+# fits no schematic device (XMq is 3u)
+lassign [run_script $merge $in $dir/named.spice [file join $::root tests cases extracted_fingers_sch.spice]] code out
+check "merge_extracted with a schematic runs" [expr {$code == 0}] $out
+set fh [open $dir/named.spice]; set named [read $fh]; close $fh
+check "merge_extracted: the 3-finger NMOS is named XMn" [regexp -line {^XMn out in vss vss sg13_lv_nmos .* m=3 } $named] $named
+check "merge_extracted: the 2-finger PMOS is named XMp" [regexp -line {^XMp out in vdd vdd sg13_lv_pmos w=2u .* m=2 } $named] $named
+check "merge_extracted: an instance that two schematic devices fit keeps its number" [expr {[regexp -line {^XM\d+ out vdd vss vss } $named] && ![regexp {XMoff|XMtwin1} $named]}] $named
+check "merge_extracted: an instance of no schematic width keeps its number" [expr {[regexp -line {^XM\d+ out in vdd vdd sg13_lv_pmos w=1u } $named] && ![regexp {XMq} $named]}] $named
+check "merge_extracted: the report counts two named instances" [string match "*2 instances named after the schematic*" $out] $out
+lassign [run_script $merge $in $dir/n2.spice $dir/no_such_schematic.spice] code out
+check "merge_extracted fails on a missing schematic" [expr {$code != 0}] $out

@@ -70,3 +70,30 @@ puts $bad [join [lrange $lines 0 1500] \n]
 close $bad
 lassign [run_script $post $tmp/cut.txt] code out
 check "a run cut before the flag fails" [expr {$code != 0}] $out
+# Edge runs: edge_error_db is the larger of the two runs' gain errors, in either order, and
+# missing where a run gives no inferred gain.
+proc edge_case {post low high} {
+    set dir [file join $::root build tests edge_post]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $low $dir/edge_low.txt
+    file copy $high $dir/edge_high.txt
+    set ::env(SIGNOFF_DIR) $dir
+    lassign [run_script $post edge] code out
+    unset ::env(SIGNOFF_DIR)
+    return [list $code [figures $out] $out]
+}
+lassign [edge_case $post $cases/selftest_halfgain.txt $cases/selftest_nominal.txt] code f out
+check "edge: worse error 6.02 dB from the low run" [expr {$code == 0 && [near [dict get $f edge_error_db] 6.0206 0.01]}] $out
+check "edge: each run's error printed" [expr {[near [dict get $f error_low_db] 6.0206 0.01] && [near [dict get $f error_high_db] 0 0.01]}] $out
+lassign [edge_case $post $cases/selftest_nominal.txt $cases/selftest_halfgain.txt] code f out
+check "edge: worse error 6.02 dB from the high run" [expr {$code == 0 && [near [dict get $f edge_error_db] 6.0206 0.01]}] $out
+lassign [edge_case $post $cases/selftest_nominal.txt $cases/selftest_negative.txt] code f out
+check "edge: no edge error where a run has no inferred gain" [expr {$code == 0 && ![dict exists $f edge_error_db]}] $out
+set tmpd [file join $::root build tests edge_post_missing]
+file delete -force $tmpd; file mkdir $tmpd
+file copy $cases/selftest_nominal.txt $tmpd/edge_low.txt
+set ::env(SIGNOFF_DIR) $tmpd
+lassign [run_script $post edge] code out
+unset ::env(SIGNOFF_DIR)
+check "edge: a missing high run fails" [expr {$code != 0}] $out
