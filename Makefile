@@ -57,7 +57,7 @@ $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv
 check: netlists rtl layout extracted
 	tclsh tests/run.tcl
 	@status=0; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
+	  case $$cfg in *.limits.toml|*.cells.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -10,18 +10,10 @@
 * kit's cap_cmim only; no ideal source, switch or amplifier.
 * ---------------------------------------------------------------------------------------------
 .subckt botla_rx ant outp outn rx_en ibdet vdd vss
-* ctune: 13.1 um x 13.1 um cap_cmim (about 260 fF with its edge): series-tunes the balun primary to
-* a 35-45 ohm input across 2.40-2.48 GHz. The LNA gate (about 21 - j407 ohm a side) damps the
-* secondary less than the balun's 70 ohm fitting load, so the match is narrow: the size centres it
-* between the two cap corners, the +10% MIM corner ss_cold (worst at 2.48 GHz) and the -10% corner
-* ff_cold (worst at 2.40 GHz), with the drawn LNA's extracted gate capacitance (about 17 fF a side
-* against the schematic's 6 fF estimate). Greatest S11 over the band with the extracted LNA
-* (rx_ac, `signoff sim ... --corner C`): 14.2 um -5.67 / -8.00 / -7.62 / -7.29 dB, 13.1 um -9.57 /
-* -9.10 / -12.63 / -11.98 dB (ss_cold / ff_cold / tt / ss_hot). A damping rppd across the
-* secondary would widen the match (20.8 kohm: 0.63 to 0.71 dB more NF on the schematic): not
-* fitted, since the hot crossings and the kit's RF MOS mode leave less NF margin than the match
-* needs. Bottom plate (MINUS) on the antenna side.
-Xctune p1 ant cap_cmim w=13.1e-6 l=13.1e-6 m=1
+* ctune: the match is narrow, so its size is centred between the match's two extremes, hot with
+* the MIM at -10% and cold with it at +10% (doc/failures.md, the receive match at the crossings).
+* Bottom plate (MINUS) on the antenna side.
+Xctune p1 ant cap_cmim w=13.3e-6 l=13.3e-6 m=1
 Xbal p1 vss s3 s4 ct vss botla_balun
 * Cct: centre-tap decoupling, 36 um x 36 um cap_cmim (1.9 pF): 34 ohm at 2.44 GHz for the
 * common mode, and with the bias's 21 kohm the RC that filters the gate bias (4 MHz).

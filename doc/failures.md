@@ -618,3 +618,48 @@ the chosen design through `signoff sim` at every corner.
     tt 4.970. Kept. The crossings' margins are under 0.1%: the spread itself, not the centre, is
     what a wider margin needs (a smaller share of switch and detector capacitance in the tap,
     which costs C1 and so the LNA's load).
+
+## The receive match at the crossings (R12) and the cascode node's coupling (R14)
+
+### 1. S11 and NF missed at ss, 1.08 V, 125 C with bcs passives
+- Symptom: with ctune 13.1 um, rx_ac gave S11 -6.14 dB and rx_noise NF 5.59 dB at the crossing
+  ss_hot_bcs (`signoff sim crossings/botla_crossings.toml rx_ac --corner ss_hot_bcs`), against
+  -7 dB and 5.5 dB; ff_hot_lv read -7.30 dB and 5.49 dB.
+- Cause: the two ends of the narrow match are hot with the MIM at -10% (bcs) and cold with it at
+  +10% (wcs), not the two cap corners at CI's temperatures. The hot end also has the most noise:
+  at ss_hot_bcs the balun model's losses make about 60% of the output noise (substrate resistor at
+  s3 18%, windings 26%) and the LNA's devices about 10% (a scratch `.noise` of the run deck, each
+  device's share at 2.44 GHz), so a detuned noise match there costs NF directly.
+- Fix: ctune 13.3 um, centred between those two ends. Greatest S11 and NF at the eight corners
+  (rx_ac, rx_noise; extracted LNA and bias, the gain-test blocks as schematics):
+
+  | corner | 13.1 um S11 / NF (dB) | 13.3 um S11 / NF (dB) |
+  |---|---|---|
+  | tt | -12.63 / 3.64 | -11.62 / 3.48 |
+  | ss_hot | -11.98 / 4.38 | -10.91 / 4.22 |
+  | ss_cold | -9.57 / 2.46 | -8.58 / 2.34 |
+  | ff_cold | -9.10 / 3.25 | -10.91 / 3.09 |
+  | ss_cold_hv | -9.74 / 2.43 | -8.71 / 2.31 |
+  | ff_hot_lv | -7.30 / 5.49 | -8.46 / 5.28 |
+  | ff_cold_wcs | -7.84 / 2.38 | -7.16 / 2.26 |
+  | ss_hot_bcs | -6.14 / 5.59 | -7.16 / 5.37 |
+
+  13.6 um gave -6.30 dB at ff_cold_wcs. The crossings' short rows now run in CI in a configuration
+  of their own (signoff/botla_cross.toml: gain, S11, NF, mu, the injection ratio and the
+  comparator's error at the four crossings).
+
+### 2. The cascode node couples to the output (R14): cost measured
+- Symptom: the merged extraction of the drawn LNA holds 31.4 fF from da to outp and 32.8 fF from
+  db to outn.
+- Cause: most of it is the cascode device's own finger-to-finger capacitance. One bare 6-finger
+  unit of the kit's generator (w 4 um, L 0.13 um, as drawn in the LNA), extracted alone by Magic,
+  shows 1.13 fF between each pair of neighbouring source and drain columns, with full_metal 1 and
+  0 alike; M2's four units a side have 24 such gaps, 27.1 fF, leaving about 4 fF to the wiring.
+  The capacitance grows with the device's total width, not with its finger count, so no routing
+  takes it away.
+- Cost: in a scratch copy of the merged netlist, those two capacitances moved from outp (outn) to
+  vss, ctune 13.6 um, at tt / ss_hot / ss_cold / ff_cold: gain 23.63 / 21.80 / 22.37 / 24.94 dB
+  against 23.73 / 21.85 / 22.35 / 25.13 with them (the coupling adds up to 0.19 dB), NF within
+  0.01 dB, S11 -10.76 / -10.09 / -8.02 / -11.02 against -10.07 / -9.47 / -7.37 / -10.49 dB (it
+  costs 0.5 to 0.7 dB of S11), mu 1.71 / 1.62 / 1.62 / 1.81 against 1.62 / 1.54 / 1.53 / 1.71.
+  Every row keeps its margin with it; the layout is left as it is.
