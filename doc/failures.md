@@ -645,8 +645,8 @@ the chosen design through `signoff sim` at every corner.
   | ss_hot_bcs | -6.14 / 5.59 | -7.16 / 5.37 |
 
   13.6 um gave -6.30 dB at ff_cold_wcs. The crossings' short rows now run in CI in a configuration
-  of their own (signoff/botla_cross.toml: gain, S11, NF, mu, the injection ratio and the
-  comparator's error at the four crossings).
+  of their own (signoff/botla_cross.toml: gain, S11, NF, mu and the injection ratio at the four
+  crossings).
 
 ### 2. The cascode node couples to the output (R14): cost measured
 - Symptom: the merged extraction of the drawn LNA holds 31.4 fF from da to outp and 32.8 fF from
