@@ -6,7 +6,7 @@ S {}
 E {}
 T {botla_injsw: injection switch of the gain test. Reference path: ant -> inp_sw (inn_sw shunted to vss).} 0 -400 0 0 0.3 0.3 {}
 T {Inject path: per side C1 from the LNA output into a tap, C2 from the tap to vss, tap -> detector input. Tap total (C2, switches, detector input) = 5 C1.} 0 -360 0 0 0.3 0.3 {}
-T {Every switch channel sits at vss DC (full gate drive at 1.08 V); unselected inputs and taps are shunted to vss. MIM bottom plate (MINUS, c1 pin) on the driven side.} 0 -320 0 0 0.3 0.3 {}
+T {Every switch channel sits at vss DC (full gate drive at 1.08 V); unselected inputs and taps are shunted to vss. MIM bottom plate (MINUS) on the driven side.} 0 -320 0 0 0.3 0.3 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=ant}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=outp}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=outn}
@@ -52,61 +52,102 @@ C {lab_pin.sym} 1380 320 0 0 {name=l22 sig_type=std_logic lab=sel_inj}
 C {lab_pin.sym} 1420 350 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {MNN2: NOR pull-down, minimum size} 1700 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MREF l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MREF l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l25 sig_type=std_logic lab=inp_sw}
 C {lab_pin.sym} -20 480 0 0 {name=l26 sig_type=std_logic lab=sel_ref}
 C {lab_pin.sym} 20 510 0 0 {name=l27 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 20 480 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {MREF: reference switch: Ron about 30 ohm at ss_cold keeps the ant->gate loss under 1.5% and flat over corners; 4 fingers of 6 um; drain (inner shared diffusion, the smaller one) on inp_sw, which is part of the inject tap} 300 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MSHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MREF: reference switch, 12 um (about 50 ohm at tt): its loss into the detector's input tracks the inject path's over temperature and supply; wider adds drain capacitance to the inject tap. Drain (the inner diffusion) on inp_sw} 300 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MSHP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 450 0 0 {name=l29 sig_type=std_logic lab=inp_sw}
 C {lab_pin.sym} 1380 480 0 0 {name=l30 sig_type=std_logic lab=shp}
 C {lab_pin.sym} 1420 510 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 480 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {MSHP: inp_sw shunt, on only in zero and receive modes; small, its junction adds to the inject tap} 1700 460 0 0 0.2 0.2 {}
+T {MSHP: inp_sw shunt, on only in zero and receive modes; minimum, its junction adds to the inject tap} 1700 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MSHN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l33 sig_type=std_logic lab=inn_sw}
 C {lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=sel_injb}
 C {lab_pin.sym} 20 670 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {MSHN: inn_sw shunt: grounds inn_sw in the reference path against the replica-gate coupling (under 6% residual, 0.4% of the reading)} 300 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=C1P model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
+T {MSHN: inn_sw shunt: grounds inn_sw in the reference path against the replica-gate coupling; at 2 um the residual moved the ratio 0.2 over temperature} 300 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=C1P model=cap_cmim w=4.77u l=4.77u m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 610 0 0 {name=l37 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 1400 670 0 0 {name=l38 sig_type=std_logic lab=outp}
-T {C1P: C1 = 79 fF: the smallest that keeps the MOS parasitics under 16% of the 5 C1 tap, so the ratio stays 5.00 +- 2% when the MIM moves +-10%} 1700 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=10.705u l=10.705u m=1 spiceprefix=X}
+T {C1P: C1 = 4 units of 35 fF (140 fF): the capacitance at the tap that does not scale with the MIM (about 55 fF) moves the ratio by 0.2 x 55 / C1 between the cap corners} 1700 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=4.77u l=4.77u m=12 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 0 830 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {C2P: C2 = 174 fF: completes the tap to 5 C1 with the switch and detector-input capacitance; set by the injsw_ratio bench to centre the ratio between its extremes over the corners and crossings (4.90 at ss_cold_hv, 5.10 at ss_hot_bcs)} 300 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {C2P: C2 = 12 units (3 C1): with the detector's input and the tap's fixed capacitance (together about C1) the tap is 5 C1; the unit size centres the ratio between its extremes over the corners and crossings} 300 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l41 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 1380 800 0 0 {name=l42 sig_type=std_logic lab=sel_injb}
 C {lab_pin.sym} 1420 830 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 800 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {MTP: tap shunt: holds the tap at vss DC in zero, reference and receive modes; minimum, its junction is in the tap} 1700 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MTP: tap shunt: holds the tap at vss DC in zero, reference and receive modes; minimum, its junction is in the tap, and its few kohm against C2 keep the receive-mode load nearly lossless} 1700 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MIP l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l45 sig_type=std_logic lab=inp_sw}
-C {lab_pin.sym} -20 960 0 0 {name=l46 sig_type=std_logic lab=sel_inj}
+C {lab_pin.sym} -20 960 0 0 {name=l46 sig_type=std_logic lab=gip}
 C {lab_pin.sym} 20 990 0 0 {name=l47 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 20 960 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {MIP: inject switch 4u: its Ron (about 0.3 kohm) loses a little more at ss, where the MIM is +10%, and less at ff: that offsets the MOS parasitics and keeps the ratio within 1% over corners; drain on inp_sw} 300 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 960 0 0 {name=C1N model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 930 0 0 {name=l49 sig_type=std_logic lab=tap_n}
-C {lab_pin.sym} 1400 990 0 0 {name=l50 sig_type=std_logic lab=outn}
-T {C1N: C1, n side, equal to C1P} 1700 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C2N model=cap_cmim w=10.705u l=10.705u m=1 spiceprefix=X}
+T {MIP: inject switch 6 um (about 110 ohm at tt): its loss into the detector's input balances MREF's over temperature and supply; drain (inner diffusion) on inp_sw} 300 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 960 0 0 {name=RGP w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 930 0 0 {name=l49 sig_type=std_logic lab=sel_inj}
+C {lab_pin.sym} 1400 990 0 0 {name=l50 sig_type=std_logic lab=gip}
+T {RGP: 20 kohm gate feed of MIP, five times its gate reactance at 2.44 GHz: the gate follows the channel, so the channel capacitance no longer loads the tap (the ratio's spread 0.112 -> 0.097); 0.3 ns against the 31 ns select steps} 1700 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C1N model=cap_cmim w=4.77u l=4.77u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l51 sig_type=std_logic lab=tap_n}
-C {lab_pin.sym} 0 1150 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {C2N: C2, n side, equal to C2P} 300 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1120 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1090 0 0 {name=l53 sig_type=std_logic lab=tap_n}
-C {lab_pin.sym} 1380 1120 0 0 {name=l54 sig_type=std_logic lab=sel_injb}
-C {lab_pin.sym} 1420 1150 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1120 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {MTN: tap shunt, n side} 1700 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MIN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 0 {name=l57 sig_type=std_logic lab=inn_sw}
-C {lab_pin.sym} -20 1280 0 0 {name=l58 sig_type=std_logic lab=sel_inj}
-C {lab_pin.sym} 20 1310 0 0 {name=l59 sig_type=std_logic lab=tap_n}
-C {lab_pin.sym} 20 1280 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {MIN: inject switch, n side, equal to MIP} 300 1260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1150 0 0 {name=l52 sig_type=std_logic lab=outn}
+T {C1N: C1, n side, equal to C1P} 300 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1120 0 0 {name=C2N model=cap_cmim w=4.77u l=4.77u m=12 spiceprefix=X}
+C {lab_pin.sym} 1400 1090 0 0 {name=l53 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1400 1150 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {C2N: C2, n side, equal to C2P} 1700 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 0 {name=l55 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} -20 1280 0 0 {name=l56 sig_type=std_logic lab=sel_injb}
+C {lab_pin.sym} 20 1310 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1280 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {MTN: tap shunt, n side} 300 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MIN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1250 0 0 {name=l59 sig_type=std_logic lab=inn_sw}
+C {lab_pin.sym} 1380 1280 0 0 {name=l60 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 1420 1310 0 0 {name=l61 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1420 1280 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {MIN: inject switch, n side, equal to MIP} 1700 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RGN w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1410 0 0 {name=l63 sig_type=std_logic lab=sel_inj}
+C {lab_pin.sym} 0 1470 0 0 {name=l64 sig_type=std_logic lab=gin}
+T {RGN: gate feed of MIN, equal to RGP} 300 1420 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS, until the block is drawn (R10)} 0 1560 0 0 0.3 0.3 {}
+C {capa.sym} 0 1640 0 0 {name=CWTP value=4f m=1}
+C {lab_pin.sym} 0 1610 0 1 {name=l65 sig_type=std_logic lab=tap_p}
+C {lab_pin.sym} 0 1670 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {CWTP: tap wiring, estimate: the TopMetal1 line over one side's 16 top plates, its sidewall to the other side's line (twice, as the drive is differential), the via stack down to MIP} 300 1620 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1640 0 0 {name=CWTN value=4f m=1}
+C {lab_pin.sym} 1400 1610 0 1 {name=l67 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1400 1670 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {CWTN: tap wiring, n side, estimate as CWTP} 1700 1620 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=CWIP value=2f m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l69 sig_type=std_logic lab=inp_sw}
+C {lab_pin.sym} 0 1830 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {CWIP: inp_sw wiring in this block, estimate: about 20 um of Metal2 and Metal3 from the switches to the port} 300 1780 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1800 0 0 {name=CWIN value=2f m=1}
+C {lab_pin.sym} 1400 1770 0 1 {name=l71 sig_type=std_logic lab=inn_sw}
+C {lab_pin.sym} 1400 1830 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {CWIN: inn_sw wiring, estimate as CWIP} 1700 1780 0 0 0.2 0.2 {}
+C {capa.sym} 0 1960 0 0 {name=CWOP value=4f m=1}
+C {lab_pin.sym} 0 1930 0 1 {name=l73 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 1990 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {CWOP: outp wiring, estimate: the four C1 bottom plates' Metal5 to substrate and a Metal4 route under the array} 300 1940 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1960 0 0 {name=CWON value=4f m=1}
+C {lab_pin.sym} 1400 1930 0 1 {name=l75 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1400 1990 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {CWON: outn wiring, estimate as CWOP} 1700 1940 0 0 0.2 0.2 {}
+C {capa.sym} 0 2120 0 0 {name=CWDP value=5f m=1}
+C {lab_pin.sym} 0 2090 0 1 {name=l77 sig_type=std_logic lab=inp_sw}
+C {lab_pin.sym} 0 2150 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {CWDP: botla_det's input wiring at inp_sw, estimate until the detector is drawn: the Metal5 bottom plates of its four 5.1 um unit caps on inp_sw (4 x 6.3 um square, 1.1 fF area and 2.8 fF fringe at the kit's Metal5 coefficients) and about 20 um of Metal3} 300 2100 0 0 0.2 0.2 {}
+C {capa.sym} 1400 2120 0 0 {name=CWDN value=5f m=1}
+C {lab_pin.sym} 1400 2090 0 1 {name=l79 sig_type=std_logic lab=inn_sw}
+C {lab_pin.sym} 1400 2150 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {CWDN: botla_det's input wiring at inn_sw, estimate as CWDP} 1700 2100 0 0 0.2 0.2 {}
