@@ -118,36 +118,3 @@ C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RGN w=0.5u l=38u model=rppd body=vss spi
 C {lab_pin.sym} 0 1410 0 0 {name=l63 sig_type=std_logic lab=sel_inj}
 C {lab_pin.sym} 0 1470 0 0 {name=l64 sig_type=std_logic lab=gin}
 T {RGN: gate feed of MIN, equal to RGP} 300 1420 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS, until the block is drawn (R10)} 0 1560 0 0 0.3 0.3 {}
-C {capa.sym} 0 1640 0 0 {name=CWTP value=4f m=1}
-C {lab_pin.sym} 0 1610 0 1 {name=l65 sig_type=std_logic lab=tap_p}
-C {lab_pin.sym} 0 1670 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {CWTP: tap wiring, estimate: the TopMetal1 line over one side's 16 top plates, its sidewall to the other side's line (twice, as the drive is differential), the via stack down to MIP} 300 1620 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1640 0 0 {name=CWTN value=4f m=1}
-C {lab_pin.sym} 1400 1610 0 1 {name=l67 sig_type=std_logic lab=tap_n}
-C {lab_pin.sym} 1400 1670 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {CWTN: tap wiring, n side, estimate as CWTP} 1700 1620 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CWIP value=2f m=1}
-C {lab_pin.sym} 0 1770 0 1 {name=l69 sig_type=std_logic lab=inp_sw}
-C {lab_pin.sym} 0 1830 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {CWIP: inp_sw wiring in this block, estimate: about 20 um of Metal2 and Metal3 from the switches to the port} 300 1780 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1800 0 0 {name=CWIN value=2f m=1}
-C {lab_pin.sym} 1400 1770 0 1 {name=l71 sig_type=std_logic lab=inn_sw}
-C {lab_pin.sym} 1400 1830 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {CWIN: inn_sw wiring, estimate as CWIP} 1700 1780 0 0 0.2 0.2 {}
-C {capa.sym} 0 1960 0 0 {name=CWOP value=4f m=1}
-C {lab_pin.sym} 0 1930 0 1 {name=l73 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 1990 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {CWOP: outp wiring, estimate: the four C1 bottom plates' Metal5 to substrate and a Metal4 route under the array} 300 1940 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1960 0 0 {name=CWON value=4f m=1}
-C {lab_pin.sym} 1400 1930 0 1 {name=l75 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1400 1990 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {CWON: outn wiring, estimate as CWOP} 1700 1940 0 0 0.2 0.2 {}
-C {capa.sym} 0 2120 0 0 {name=CWDP value=5f m=1}
-C {lab_pin.sym} 0 2090 0 1 {name=l77 sig_type=std_logic lab=inp_sw}
-C {lab_pin.sym} 0 2150 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {CWDP: botla_det's input wiring at inp_sw, estimate until the detector is drawn: the Metal5 bottom plates of its four 5.1 um unit caps on inp_sw (4 x 6.3 um square, 1.1 fF area and 2.8 fF fringe at the kit's Metal5 coefficients) and about 20 um of Metal3} 300 2100 0 0 0.2 0.2 {}
-C {capa.sym} 1400 2120 0 0 {name=CWDN value=5f m=1}
-C {lab_pin.sym} 1400 2090 0 1 {name=l79 sig_type=std_logic lab=inn_sw}
-C {lab_pin.sym} 1400 2150 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {CWDN: botla_det's input wiring at inn_sw, estimate as CWDP} 1700 2100 0 0 0.2 0.2 {}
