@@ -619,6 +619,17 @@ the chosen design through `signoff sim` at every corner.
     what a wider margin needs (a smaller share of switch and detector capacitance in the tap,
     which costs C1 and so the LNA's load).
 
+### 2. The drawn divider raised the ratio by 0.04
+- Symptom: with botla_injsw extracted in the chain (C1 and C2 as 4.77 um units, the schematic's
+  estimated wire loads dropped), injsw_ratio read 4.998 to 5.081 at CI's corners and 5.090 at
+  ss_hot_bcs and ff_hot_lv (`signoff sim` of injsw_ratio at the eight corners), against 4.958 to
+  5.047 on the schematic with its estimates.
+- Cause: the drawn tap carries more fixed capacitance than the estimate (the TopMetal1 column
+  lines and TopMetal2 exits over the array), so the inject path's share fell by about 1%.
+- Fix: the unit cap from 4.77 to 4.92 um in the schematic and the layout script alike: 4.944
+  (ss_cold_hv) to 5.034 (ss_hot_bcs), 4.947 to 5.022 at CI's corners (extracted injection
+  switch; detector and comparator still schematics).
+
 ## The receive match at the crossings (R12) and the cascode node's coupling (R14)
 
 ### 1. S11 and NF missed at ss, 1.08 V, 125 C with bcs passives
