@@ -119,19 +119,6 @@ proc phase_margin {rows} {
     return $best
 }
 
-# RUNS
-proc ngspice {dir deck} {
-    set log [file join $dir [file rootname [file tail $deck]].log]
-    set code [catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} err]
-    set out [slurp $log]
-    if {$code} { fail "ngspice failed on $deck: $err (see $log)" }
-    foreach line [split $out \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|transient op} $line]} {
-            fail "ngspice on $deck: $line (see $log)"
-        }
-    }
-    return $out
-}
 
 proc figure {out name} {
     if {![regexp -line "^$name = (\\S+)" $out -> v] || ![string is double -strict $v]} {
@@ -203,7 +190,7 @@ proc bench {} {
             set name ${loop}_$phase
             set cpath [file join $dir cells_$name.spice]
             write_file $cpath [break_loop $cells $inst $extra]
-            set out [ngspice $dir [deck $dir $name $header $cpath $phase]]
+            set out [ngspice $dir [deck $dir $name $header $cpath $phase] {transient op}]
             if {$phase eq "zero"} {
                 set vx [figure $out v_x]
                 set vgm [figure $out v_gm]

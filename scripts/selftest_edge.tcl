@@ -46,20 +46,6 @@ proc inline {path} {
 
 
 
-# Run ngspice on a deck in dir; returns its output. Exit status or an error line is a failure.
-proc ngspice {dir deck} {
-    set log [file join $dir [file rootname [file tail $deck]].log]
-    set code [catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} err]
-    set out [slurp $log]
-    if {$code} { fail "ngspice failed on $deck: $err (see $log)" }
-    foreach line [split $out \n] {
-        # errors void a run; warnings (a singular matrix met while gmin stepping) do not
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small} $line]} {
-            fail "ngspice on $deck: $line (see $log)"
-        }
-    }
-    return $out
-}
 
 # The bisection, as an ngspice control block: finds Rload for each target gain in dB.
 proc search_control {targets} {

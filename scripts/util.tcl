@@ -1,4 +1,4 @@
-# util.tcl: helpers shared by the project's command-bench scripts (model_bench.tcl, seq_tb.tcl,
+# util.tcl: helpers shared by the project's command-bench scripts (model_bench.tcl, seq_tb.tcl, det_loop.tcl,
 # selftest_edge.tcl). A script sets ::prog (the name its errors carry) and sources this file.
 
 # An error ends the script with exit 1 and one line on stderr: a bench that can't run fails.
@@ -36,4 +36,19 @@ proc write_spiceinit {dir} {
     set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
     foreach m {psp103 psp103_nqs r3_cmc mosvar} { lappend lines "osdi [file join $osdi $m.osdi]" }
     write_file [file join $dir .spiceinit] [join $lines \n]
+}
+
+# Run ngspice on a deck in dir; returns its output. Exit status or an error line is a failure
+# (warnings, such as a singular matrix met while gmin stepping, are not); more adds patterns.
+proc ngspice {dir deck {more ""}} {
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set code [catch {exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} err]
+    set out [slurp $log]
+    if {$code} { fail "ngspice failed on $deck: $err (see $log)" }
+    set bad {^\s*error|simulation interrupted|timestep too small}
+    if {$more ne ""} { append bad "|$more" }
+    foreach line [split $out \n] {
+        if {[regexp -nocase $bad $line]} { fail "ngspice on $deck: $line (see $log)" }
+    }
+    return $out
 }
