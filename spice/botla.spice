@@ -13,7 +13,7 @@
 * ctune: the match is narrow, so its size is centred between the match's two extremes, hot with
 * the MIM at -10% and cold with it at +10% (doc/failures.md, the receive match at the crossings).
 * Bottom plate (MINUS) on the antenna side.
-Xctune p1 ant cap_cmim w=13.3e-6 l=13.3e-6 m=1
+Xctune p1 ant cap_cmim w=13.35e-6 l=13.35e-6 m=1
 Xbal p1 vss s3 s4 ct vss botla_balun
 * Cct: centre-tap decoupling, 36 um x 36 um cap_cmim (1.9 pF): 34 ohm at 2.44 GHz for the
 * common mode, and with the bias's 21 kohm the RC that filters the gate bias (4 MHz).

@@ -659,6 +659,12 @@ the chosen design through `signoff sim` at every corner.
   of their own (signoff/botla_cross.toml: gain, S11, NF, mu and the injection ratio at the four
   crossings).
 
+- Later, with the drawn injection switch in the chain (its C1 of 150 fF a side now loads the LNA
+  outputs), S11 at ss_hot_bcs fell to -7.02 dB at 13.3 um (ff_cold_wcs -7.43 dB), and the gain at
+  tt from 24.09 to 23.59 dB. ctune 13.4 um gave -7.11 dB at ff_cold_wcs and -7.58 dB at ss_hot_bcs;
+  13.35 um, kept, gives -7.27 and -7.29 dB (rx_ac, `signoff sim signoff/botla_cross.toml`), with NF
+  5.31 dB at ss_hot_bcs and 3.44 dB at tt (rx_noise).
+
 ### 2. The cascode node couples to the output (R14): cost measured
 - Symptom: the merged extraction of the drawn LNA holds 31.4 fF from da to outp and 32.8 fF from
   db to outn.
