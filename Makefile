@@ -40,13 +40,16 @@ build/layout/%.gds: layout/%.tcl layout/add_extblock.py
 
 # The drawn blocks' extracted netlists for the whole chain: Magic's extraction through each block's
 # own analog configuration (`signoff extract`), then its parallel fingers joined into m-fold
-# instances (scripts/merge_extracted.tcl); signoff/botla.toml names the results as `extracted`.
+# instances (scripts/merge_extracted.tcl), with couplings under 0.01 fF lumped to vss; signoff/botla.toml
+# names the results as `extracted`. A block whose own configuration signs off on its merged
+# netlist names it there too, so Magic's extraction runs from a copy without that key.
 MERGED := $(foreach c,$(LAYOUT_CELLS),$(if $(wildcard layout/$(c).tcl),build/extracted/merged/$(c).spice))
 extracted: $(MERGED)
 build/extracted/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_extracted.tcl
 	@mkdir -p build/extracted/merged
-	signoff extract signoff/$*.toml $*
-	tclsh scripts/merge_extracted.tcl build/extracted/$*.spice $@ build/xschem/$*.spice
+	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*.extract.toml
+	signoff extract build/extracted/$*.extract.toml $*
+	tclsh scripts/merge_extracted.tcl -lump 1e-17 build/extracted/$*.spice $@ build/xschem/$*.spice
 
 rtl: $(SEQ_VVP)
 $(SEQ_VVP): rtl/botla_seq.sv rtl/botla_seq_cosim.sv

@@ -10,6 +10,8 @@
 * same time points), vntol 10 uV and abstol 0.1 nA (ngspice's 1 uV and 1 pA): 10% fewer Newton
 * iterations, and 11% less time on a 150 ns slice of the whole chain at tt; the readings are
 * tens of mV and reltol's 0.5 mV on a 0.5 V node stays the coarser tolerance.
-option method=trap
+* KLU: with the drawn detector and comparator extracted, the sparse solver's time a point rose
+* about 2.5x (a 150 ns slice of the tt selftest: 81.6 s, with KLU 47.8 s).
+option method=trap klu
 option reltol=1e-3 vntol=1e-5 abstol=1e-10
 set tone_step = 15p

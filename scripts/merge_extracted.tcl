@@ -18,10 +18,19 @@
 # schematic device with its model, L, gate, bulk, source and drain nets and total width (m W), so
 # benches can probe devices of a drawn block as on its schematic; an instance that matches none,
 # or more than one, keeps its XM number.
-# Usage: tclsh scripts/merge_extracted.tcl IN.spice OUT.spice ?SCHEMATIC.spice?
+# With -lump C, a capacitor under C farads between two nets other than vss becomes one of the same
+# value from each net to vss: every net keeps its capacitance, and the sparse matrix loses the
+# many tiny couplings that slowed the whole-chain transients (doc/failures.md).
+# Usage: tclsh scripts/merge_extracted.tcl ?-lump C? IN.spice OUT.spice ?SCHEMATIC.spice?
 # Exit 1 on a missing input, a MOS line it can't read, or a file with no subcircuit.
+set lump 0.0
+if {[lindex $argv 0] eq "-lump"} {
+    set lump [lindex $argv 1]
+    if {![string is double -strict $lump] || $lump < 0} { puts stderr "merge_extracted: -lump needs farads, not '$lump'"; exit 1 }
+    set argv [lrange $argv 2 end]
+}
 lassign $argv in out sch
-if {$in eq "" || $out eq ""} { puts stderr "usage: merge_extracted.tcl IN.spice OUT.spice ?SCHEMATIC.spice?"; exit 1 }
+if {$in eq "" || $out eq ""} { puts stderr "usage: merge_extracted.tcl ?-lump C? IN.spice OUT.spice ?SCHEMATIC.spice?"; exit 1 }
 if {![file readable $in]} { puts stderr "merge_extracted: no file '$in'"; exit 1 }
 if {$sch ne "" && ![file readable $sch]} { puts stderr "merge_extracted: no schematic '$sch'"; exit 1 }
 set f [open $in]; set text [read $f]; close $f
@@ -93,6 +102,8 @@ set subckts 0
 set merged 0
 set dropped 0
 set named 0
+set lumped 0
+set lumped_f 0.0
 proc flush {} {
     upvar #0 outlines outlines groups groups order order
     upvar #0 named named
@@ -167,6 +178,15 @@ foreach line $lines {
         }
         continue
     }
+    if {$lump > 0 && [regexp -nocase {^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $t -> cname n1 n2 cval]} {
+        if {[catch { set cv [num $cval] } err]} { puts stderr "merge_extracted: $err in: $t"; exit 1 }
+        if {$cv < $lump && $n1 ni {vss 0} && $n2 ni {vss 0} && $n1 ne $n2} {
+            lappend outlines "${cname}a $n1 vss $cval" "${cname}b $n2 vss $cval"
+            incr lumped
+            set lumped_f [expr {$lumped_f + $cv}]
+            continue
+        }
+    }
     lappend outlines $line
 }
 if {$subckts == 0} { puts stderr "merge_extracted: no subcircuit in '$in'"; exit 1 }
@@ -174,4 +194,4 @@ set fh [open $out w]
 puts $fh "* [file tail $out]: written by scripts/merge_extracted.tcl from $in, parallel MOS fingers merged"
 puts $fh [join $outlines \n]
 close $fh
-puts "merge_extracted: $in -> $out: $merged fingers joined to the instance of their device, $dropped shorted dummies dropped, $named instances named after the schematic"
+puts "merge_extracted: $in -> $out: $merged fingers joined to the instance of their device, $dropped shorted dummies dropped, $named instances named after the schematic[expr {$lump > 0 ? [format ", %d couplings under %g F (%.3g fF in all) lumped to vss" $lumped $lump [expr {$lumped_f * 1e15}]] : ""}]"

@@ -71,3 +71,22 @@ check "merge_extracted: an instance of no schematic width keeps its number" [exp
 check "merge_extracted: the report counts two named instances" [string match "*2 instances named after the schematic*" $out] $out
 lassign [run_script $merge $in $dir/n2.spice $dir/no_such_schematic.spice] code out
 check "merge_extracted fails on a missing schematic" [expr {$code != 0}] $out
+# -lump: couplings under the threshold between nets other than vss go to vss from each net
+set cin [file join $::root tests cases extracted_couplings.spice]
+lassign [run_script $merge -lump 1e-17 $cin $dir/lumped.spice] code out
+check "merge_extracted -lump runs" [expr {$code == 0}] $out
+set fh [open $dir/lumped.spice]; set lt [read $fh]; close $fh
+check "merge_extracted -lump: 5 aF from a to b becomes 5 aF from each to vss" [expr {[regexp -line {^C0a a vss 5e-18$} $lt] && [regexp -line {^C0b b vss 5e-18$} $lt] && ![regexp -line {^C0 } $lt]}] $lt
+check "merge_extracted -lump: 20 aF kept as a coupling" [regexp -line {^C1 a b 20a$} $lt] $lt
+check "merge_extracted -lump: a capacitor to vss kept" [regexp -line {^C2 a vss 1e-18$} $lt] $lt
+check "merge_extracted -lump: 9.9 aF from b to c lumped" [expr {[regexp -line {^C3a b vss 9.9e-18$} $lt] && [regexp -line {^C3b c vss 9.9e-18$} $lt]}] $lt
+check "merge_extracted -lump: exactly the threshold kept" [regexp -line {^C4 c a 1e-17$} $lt] $lt
+check "merge_extracted -lump: the report counts 2 couplings, 0.0149 fF" [string match "*2 couplings under 1e-17 F (0.0149 fF in all) lumped to vss*" $out] $out
+lassign [run_script $merge $cin $dir/unlumped.spice] code out
+set fh [open $dir/unlumped.spice]; set ut [read $fh]; close $fh
+check "merge_extracted without -lump keeps every coupling" [expr {[regexp -line {^C0 a b 5e-18$} $ut] && [regexp -line {^C3 b c 9.9e-18$} $ut]}] $ut
+lassign [run_script $merge -lump big $cin $dir/bad.spice] code out
+check "merge_extracted fails on a -lump that is no number" [expr {$code != 0}] $out
+set fh [open $dir/badcap.spice w]; puts $fh ".subckt d a b vss\nC0 a b 5x\n.ends"; close $fh
+lassign [run_script $merge -lump 1e-17 $dir/badcap.spice $dir/bc.spice] code out
+check "merge_extracted -lump fails on a capacitance it can't read" [expr {$code != 0}] $out
