@@ -308,6 +308,25 @@ Each entry: symptom, cause, fix.
   first suspects.
 - Fix: none yet; the rows it fails stand on signoff/pending.
 
+
+### 8. The whole-chain transient 2.5 times slower with the test blocks drawn (B5)
+- Symptom: with botla_injsw, botla_det and botla_comp extracted, the tt selftest took 814 s of
+  transient (run_s) against 326 s with their schematics, on the same 127,880 time points
+  (`signoff sim signoff/botla.toml selftest --corner tt --samples 0`, the machine shared with
+  other runs).
+- Cause: the time a point, not the points. The detector's and comparator's extractions add 1,393
+  capacitors, most of them couplings between two signal nets, which the sparse solver's
+  factorisation fills in. On a 150 ns slice of that run's deck: 81.6 s as extracted; 62.8 s with
+  the couplings under 0.01 fF (173 of them, 0.65 fF in all) lumped to vss; 47.8 s with KLU; 30.2 s
+  with both. Dropping every capacitor under 0.1 fF instead gave 29.6 s with KLU, so the lumping
+  takes nearly all of it while keeping each net's capacitance.
+- Fix: `option klu` in benches/tone_step.inc (every transient that carries the tone), and the
+  merged extractions lump couplings under 0.01 fF to vss (scripts/merge_extracted.tcl -lump 1e-17).
+  None of the lumped couplings touches vhold, vdet or the memory gate; x loses 1.3 aF and s 8 aF.
+  The full tt selftest then took 363 s, and its figures moved by under 0.01 dB and 0.01 mV
+  (gain error 1.2868 against 1.2875 dB, hold step 2.0183 against 2.0172 mV). With KLU the
+  operating point takes ngspice's gmin stepping, which converges; the kit's resistor model warns
+  of vmax during it.
 ## Corners, trustworthy runs and the drawn core
 
 ### 1. Whole-chain transients read the RF gain 2 to 3 dB low (R1)
