@@ -81,12 +81,12 @@ C {lab_pin.sym} 20 830 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {IH2N: hold buffer pull-down, minimum size} 300 780 0 0 0.2 0.2 {}
 T {bias from ibdet (20 uA sink): PMOS diode, enable switch, pull-up} 1400 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPD l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPD l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l41 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -20 960 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 930 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 960 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {MPD: diode fed by the 20 uA ibdet sink; 8u/1u (2 fingers) keeps Vsg near 0.6 V, so ibdet sits at 0.4 to 0.7 V, above the sink's 0.3 V; L = 1 um for mirror accuracy} 300 940 0 0 0.2 0.2 {}
+T {MPD: diode fed by the 20 uA ibdet sink; 40u/1u (4 fingers): moderate inversion, so every copy from pb (MAT, MPB, the booster loads) keeps a small saturation voltage; L = 1 um for mirror accuracy} 300 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 960 0 0 {name=MNEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 0 {name=l45 sig_type=std_logic lab=ibdet}
 C {lab_pin.sym} 1380 960 0 0 {name=l46 sig_type=std_logic lab=en}
@@ -99,12 +99,12 @@ C {lab_pin.sym} -20 1120 0 0 {name=l50 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 1090 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1120 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {MPOF: pulls pb to vdd when en = 0 so every PMOS mirror is off (no current in receive mode); minimum size} 300 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1120 0 0 {name=MPVB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1120 0 0 {name=MPVB l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1150 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 1120 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 1090 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1120 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {MPVB: 4u/1u = 1/2 of MPD: 10 uA into the Vb replica} 1700 1100 0 0 0.2 0.2 {}
+T {MPVB: 20u/1u = 1/2 of MPD: 10 uA into the Vb replica} 1700 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1280 0 0 {name=MNVB l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1250 0 0 {name=l61 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 1280 0 0 {name=l62 sig_type=std_logic lab=vbn}
@@ -115,22 +115,18 @@ C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=CVB model=cap_cmim w=18u l=18u m=1 s
 C {lab_pin.sym} 0 1410 0 0 {name=l65 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 0 1470 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {CVB: 0.49 pF on Vb: an RF ground for the four gate-bias resistors (130 ohm at 2.44 GHz) and still charged within 20 ns at enable} 300 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1760 0 0 {name=RCP w=0.5u l=290u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1730 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 1790 0 0 {name=l80 sig_type=std_logic lab=ycp}
-T {RCP: 148 kohm rppd: its drop with MPCP's Vsg sets vcp, the PMOS cascodes' gate, so that MP1, MP2 and MPB keep their saturation margins} 1700 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPCP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPCP l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l81 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -20 1920 0 0 {name=l82 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 20 1890 0 0 {name=l83 sig_type=std_logic lab=ycp}
+C {lab_pin.sym} 20 1890 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1920 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {MPCP: replica of the PMOS cascodes at 1/16 of their density (1u/0.5u at 2.5 uA), so vcp tracks their Vsg} 300 1900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1920 0 0 {name=MNCP l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPCP: PMOS diode from vdd that sets vcp, 1.5u/1u at 8 uA: the same L as MP1 and several times its density, so its Vsg is a PMOS Vth plus an overdrive that follows MP1's Vdsat and MP1C's Vsg over corners (Vth and mobility track, no I x R drop)} 300 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1920 0 0 {name=MNCP l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1890 0 0 {name=l85 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1380 1920 0 0 {name=l86 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 1950 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1920 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {MNCP: 2.5u/0.3u with gate Vb: the 2.5 uA sink of the vcp branch (1/8 of a pair device)} 1700 1900 0 0 0.2 0.2 {}
+T {MNCP: 8u/0.3u with gate Vb: the 8 uA sink of the vcp branch (2/5 of a pair device): vcp comes down from its off-state clamp at vdd within the zero phase} 1700 1900 0 0 0.2 0.2 {}
 T {input coupling: unit caps Cu, bottom plate on the input side} 1400 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CS1A model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l99 sig_type=std_logic lab=gs1}
@@ -225,77 +221,77 @@ C {lab_pin.sym} -20 4000 0 0 {name=l148 sig_type=std_logic lab=vgcr}
 C {lab_pin.sym} 20 4030 0 0 {name=l149 sig_type=std_logic lab=yr}
 C {lab_pin.sym} 20 4000 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {MCR: replica cascode at s, 80u/1u: with the booster its output resistance at s is several Mohm, above the 250 kohm load} 300 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4000 0 0 {name=MBS l=0.5u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4000 0 0 {name=MBS l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3970 0 0 {name=l151 sig_type=std_logic lab=vgcs}
 C {lab_pin.sym} 1380 4000 0 0 {name=l152 sig_type=std_logic lab=ys}
 C {lab_pin.sym} 1420 4030 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 4000 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {MBS: booster of MCS: 7u/0.5u at 2.5 uA in weak inversion; holds ys at its Vgs (0.20 V hot to 0.32 V cold), above the pairs' saturation voltage at ss_hot and under V(s) by at least 0.13 V at ss_cold} 1700 3980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MBSL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MBS: booster of MCS: 6u/0.5u at 2.5 uA in weak inversion; holds ys at its Vgs (0.21 V hot to 0.33 V cold), above the pairs' saturation voltage at ss_hot and under V(s) by at least 0.14 V at ss_cold} 1700 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4160 0 0 {name=MBSL l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4190 0 0 {name=l155 sig_type=std_logic lab=vgcs}
 C {lab_pin.sym} -20 4160 0 0 {name=l156 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 4130 0 0 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4160 0 0 {name=l158 sig_type=std_logic lab=vdd}
-T {MBSL: 2.5 uA current-source load of the booster (1u/1u from pb)} 300 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4160 0 0 {name=MBR l=0.5u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MBSL: 2.5 uA current-source load of the booster (5u/1u from pb, 1/8 of MPD)} 300 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4160 0 0 {name=MBR l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 4130 0 0 {name=l159 sig_type=std_logic lab=vgcr}
 C {lab_pin.sym} 1380 4160 0 0 {name=l160 sig_type=std_logic lab=yr}
 C {lab_pin.sym} 1420 4190 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 4160 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {MBR: booster of MCR, equal to MBS, so yr = ys} 1700 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4320 0 0 {name=MBRL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4320 0 0 {name=MBRL l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4350 0 0 {name=l163 sig_type=std_logic lab=vgcr}
 C {lab_pin.sym} -20 4320 0 0 {name=l164 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 4290 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 4320 0 0 {name=l166 sig_type=std_logic lab=vdd}
 T {MBRL: load of MBR, equal to MBSL} 300 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4320 0 0 {name=MP1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4320 0 0 {name=MP1 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4350 0 0 {name=l167 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} 1380 4320 0 0 {name=l168 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1420 4290 0 0 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4320 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {MP1: top of the cascoded PMOS diode that takes I_sig (about 50 uA): 16u/1u, 2 fingers: moderate-to-strong inversion, so its Vsg exceeds its own and MP1C's saturation voltages with room for vcp's spread over corners} 1700 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4480 0 0 {name=MP1C l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: top of the cascoded PMOS diode that takes I_sig (about 40 uA): 24u/1u, 4 fingers: moderate-to-strong inversion, so its Vsg exceeds its own and MP1C's saturation voltages with room for vcp's spread over corners, and leaves ds high enough for MCS at ss_cold} 1700 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4480 0 0 {name=MP1C l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4510 0 0 {name=l171 sig_type=std_logic lab=ds}
 C {lab_pin.sym} -20 4480 0 0 {name=l172 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4450 0 0 {name=l173 sig_type=std_logic lab=dp1}
 C {lab_pin.sym} 20 4480 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {MP1C: cascode of MP1, 32u/0.5u (8 fingers): low saturation voltage; gives MP1 and MP2 equal drain voltages} 300 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4480 0 0 {name=MP2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1C: cascode of MP1, 64u/0.5u (8 fingers): low saturation voltage, which MP1's Vsg must cover at ss_hot; gives MP1 and MP2 equal drain voltages} 300 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4480 0 0 {name=MP2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4510 0 0 {name=l175 sig_type=std_logic lab=dp2}
 C {lab_pin.sym} 1380 4480 0 0 {name=l176 sig_type=std_logic lab=ds}
 C {lab_pin.sym} 1420 4450 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4480 0 0 {name=l178 sig_type=std_logic lab=vdd}
-T {MP2: mirror of MP1 into s (1:1), 16u/1u} 1700 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4640 0 0 {name=MP2C l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: mirror of MP1 into s (1:1), 24u/1u} 1700 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4640 0 0 {name=MP2C l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4670 0 0 {name=l179 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4640 0 0 {name=l180 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4610 0 0 {name=l181 sig_type=std_logic lab=dp2}
 C {lab_pin.sym} 20 4640 0 0 {name=l182 sig_type=std_logic lab=vdd}
 T {MP2C: cascode of MP2: output resistance about 1 Mohm at s} 300 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4640 0 0 {name=MPB l=1u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4640 0 0 {name=MPB l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4670 0 0 {name=l183 sig_type=std_logic lab=dpb}
 C {lab_pin.sym} 1380 4640 0 0 {name=l184 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 4610 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4640 0 0 {name=l186 sig_type=std_logic lab=vdd}
-T {MPB: I_B = 12 uA into s (4.8u/1u from pb): lets the memory absorb an offset of either sign up to +-10 uA} 1700 4620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPBC l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPB: I_B = 12 uA into s (24u/1u from pb): lets the memory absorb an offset of either sign up to +-10 uA} 1700 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPBC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4830 0 0 {name=l187 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4800 0 0 {name=l188 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 4770 0 0 {name=l189 sig_type=std_logic lab=dpb}
 C {lab_pin.sym} 20 4800 0 0 {name=l190 sig_type=std_logic lab=vdd}
-T {MPBC: cascode of MPB, 16u/0.5u: its low Vsg leaves MPB saturated} 300 4780 0 0 0.2 0.2 {}
+T {MPBC: cascode of MPB, 8u/0.5u: MPB runs at a fifth of MP1's density, so its cascode takes the higher Vsg and keeps its own margin under s at ss_hot} 300 4780 0 0 0.2 0.2 {}
 T {current memory at s (cascoded, degenerated NMOS, gate held on cm)} 1400 4800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4960 0 0 {name=MM l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4930 0 0 {name=l191 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4960 0 0 {name=l192 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 20 4990 0 0 {name=l193 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 20 4960 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {MM: current memory, 4u/2u at about 10 uA with 4.1 kohm degeneration, its drain on s: in the zero phase it is diode-connected (Vds = Vgs, always saturated), and its Vgs with RSM's drop sets V(s) at 0.43 to 0.45 V, 0.12 to 0.25 V above yr, over the replica cascode's saturation (R9), low enough for the OTA's tail at 1.08 V; L = 2 um for output resistance, which parallels RL equally in both readings} 300 4940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RSM w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MM: current memory, 4u/2u at about 10 uA with 7.8 kohm degeneration, its drain on s: in the zero phase it is diode-connected (Vds = Vgs, always saturated), and its Vgs with RSM's drop sets V(s) at 0.47 to 0.50 V, 0.15 to 0.29 V above yr, over the replica cascode's saturation (R9), low enough for the OTA's tail at 1.08 V; L = 2 um for output resistance, which parallels RL equally in both readings} 300 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RSM w=0.5u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5090 0 0 {name=l199 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 0 5150 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {RSM: 4.1 kohm rppd (0.5 x 8 um) degeneration of MM: raises its output resistance and lowers the charge-injection current step} 300 5100 0 0 0.2 0.2 {}
+T {RSM: 7.8 kohm rppd (0.5 x 15 um) degeneration of MM: raises its output resistance and lowers the charge-injection current step; its drop lifts V(s) over the replica cascode's saturation at ss_cold} 300 5100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 5120 0 0 {name=CM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 5090 0 0 {name=l201 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 1400 5150 0 0 {name=l202 sig_type=std_logic lab=vss}
@@ -318,12 +314,12 @@ C {lab_pin.sym} 1400 5410 0 0 {name=l211 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1400 5470 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {RL: load 250 kohm (rppd 0.5 x 490 um): I_sig - I_rep change of 40 to 80 nA at the threshold gives 8 to 20 mV at s; with about 0.2 pF at s the pole is 36 to 52 ns} 1700 5420 0 0 0.2 0.2 {}
 T {non-inverting switched-capacitor amplifier, gain 1 + C1/C2, PMOS-input OTA} 0 5600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5600 0 0 {name=MAT l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5600 0 0 {name=MAT l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5630 0 0 {name=l213 sig_type=std_logic lab=tl}
 C {lab_pin.sym} 1380 5600 0 0 {name=l214 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1420 5570 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 5600 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {MAT: OTA tail 80u/4u (8 fingers), 50 uA from pb (the W/L of 20u/1u), L = 4 um for a lower saturation voltage} 1700 5580 0 0 0.2 0.2 {}
+T {MAT: OTA tail 100u/1u (10 fingers), 50 uA from pb (2.5 x MPD): moderate inversion like MPD, so its saturation voltage leaves room for V(s) and the input pair's Vsg at ss_cold} 1700 5580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5760 0 0 {name=MA1 l=0.3u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5790 0 0 {name=l217 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 5760 0 0 {name=l218 sig_type=std_logic lab=s}
