@@ -271,10 +271,10 @@ C {lab_pin.sym} 20 4640 0 0 {name=l182 sig_type=std_logic lab=vdd}
 T {MP2C: cascode of MP2: output resistance about 1 Mohm at s} 300 4620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4640 0 0 {name=MPB l=1u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4670 0 0 {name=l183 sig_type=std_logic lab=dpb}
-C {lab_pin.sym} 1380 4640 0 0 {name=l184 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 4640 0 0 {name=l184 sig_type=std_logic lab=pbd}
 C {lab_pin.sym} 1420 4610 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 4640 0 0 {name=l186 sig_type=std_logic lab=vdd}
-T {MPB: I_B = 12 uA into s (24u/1u from pb): lets the memory absorb an offset of either sign up to +-10 uA} 1700 4620 0 0 0.2 0.2 {}
+T {MPB: I_B = 12 uA into s (24u/1u, 2x MPBD): lets the memory absorb an offset of either sign up to +-10 uA; from pbd, not pb, because I_B reaches s uncancelled} 1700 4620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4800 0 0 {name=MPBC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4830 0 0 {name=l187 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 4800 0 0 {name=l188 sig_type=std_logic lab=vcp}
@@ -519,3 +519,30 @@ C {lab_pin.sym} 1380 8640 0 0 {name=l350 sig_type=std_logic lab=zz}
 C {lab_pin.sym} 1420 8610 0 0 {name=l351 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 8640 0 0 {name=l352 sig_type=std_logic lab=vf}
 T {MRSPD: half-size PMOS dummy on x (gate zz, n-well at vf), absorbs MRSP's channel charge when zero falls} 1700 8620 0 0 0.2 0.2 {}
+T {I_B reference: a PMOS diode on its own rppd, independent of ibdet} 1400 8760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8960 0 0 {name=MPBD l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8930 0 0 {name=l353 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 8960 0 0 {name=l354 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 20 8990 0 0 {name=l355 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 20 8960 0 0 {name=l356 sig_type=std_logic lab=vdd}
+T {MPBD: diode that sets I_B, 12u/1u at 6.7 uA (half of MPB); ibdet steps by about 0.1% between the test phases (the bias block sees the tone), which cancels between the pairs but not in I_B, so I_B has its own reference} 300 8940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 8960 0 0 {name=MNBD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 8930 0 0 {name=l357 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 1380 8960 0 0 {name=l358 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 8990 0 0 {name=l359 sig_type=std_logic lab=ybd}
+C {lab_pin.sym} 1420 8960 0 0 {name=l360 sig_type=std_logic lab=vss}
+T {MNBD: enable switch of the I_B reference, like MNEN} 1700 8940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 9120 0 0 {name=RBD w=0.5u l=185u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 9090 0 0 {name=l361 sig_type=std_logic lab=ybd}
+C {lab_pin.sym} 0 9150 0 0 {name=l362 sig_type=std_logic lab=vss}
+T {RBD: 96 kohm rppd: (vdd - Vsg(MPBD)) / RBD = 6.7 uA at tt, 4.5 uA at ss_cold, 8.9 uA at ff_cold (I_B 8.3 to 17 uA); quiet nodes at both ends} 300 9100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 9120 0 0 {name=MPBOF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 9090 0 0 {name=l363 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 9120 0 0 {name=l364 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 9150 0 0 {name=l365 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 1420 9120 0 0 {name=l366 sig_type=std_logic lab=vdd}
+T {MPBOF: pulls pbd to vdd when en = 0 (MPB off, the node defined); minimum size} 1700 9100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 9280 0 0 {name=CBD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 9250 0 0 {name=l367 sig_type=std_logic lab=pbd}
+C {lab_pin.sym} 0 9310 0 0 {name=l368 sig_type=std_logic lab=vdd}
+T {CBD: 0.15 pF from pbd to vdd: filters RBD's and MPBD's noise (tau about 3 ns) and holds MPB's Vsg against the supply} 300 9260 0 0 0.2 0.2 {}

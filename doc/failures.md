@@ -231,6 +231,50 @@ non-inverting stage's input follows the summing node. Fix: 80u/0.3u input pair i
 (Vsg 0.49 V at ss_cold): the node can rise to about 0.49 V at ss_cold before the tail leaves
 saturation.
 
+**Cascode and mirror biases that followed ibdet, not the devices (R9, R11, row det_headroom).**
+Symptom: det_headroom 82.3 / 39.4 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (MCR, MAT,
+MP1, MP1C), three attempts recorded in 21. Cause: vcp was RCP's I x R drop below vdd plus one PMOS
+Vsg, so it moved with ibdet (0.71 of its tt value at ss_cold) and rppd's corner, not with the
+PMOS mirror's own Vsg and Vdsat; and pb's diode MPD (8u/1u) ran in strong inversion (Vsg 0.61 V
+at ss_cold), so every copy of it had a large saturation voltage: the OTA tail MAT (80u/4u) needed
+0.18 V, which left V(s) no room between the replica cascode (V(s) - yr >= Vdsat(MCR) + 50 mV)
+and the OTA's input pair at 1.08 V. Fix (commit f0b798f), each step checked with det_headroom
+at the four corners in scratch decks (signoff's corner header and cells, the detector swapped):
+  - vcp from MPCP alone, a PMOS diode from vdd (1.5u/1u at 8 uA from MNCP 8u/0.3u): the same L as
+    MP1 at several times its density, so vdd - vcp is a PMOS Vth plus an overdrive that grows
+    with MP1's Vdsat over temperature and mobility. RCP is gone. Tried on the way: a triode PMOS
+    replica of MP1 under a replica of MP1C (the Sooch stack, 0.4u to 2u wide) set vcp 80 mV
+    lower at ss_hot than at ss_cold, where MP1C needs the opposite; the single diode's spread was
+    smaller, and centring its width (0.6u to 0.9u at 5 uA, then 1.5u at 8 uA) put MP1 at 61 mV
+    at ss_cold and MP1C over 55 mV at ss_hot;
+  - MP1C and MP2C 64u/0.5u (from 32u): the mirror's budget Vsg(MP1) - Vdsat(MP1) - Vdsat(MP1C)
+    is least at ss_hot (0.14 V with 32u), and a wider cascode widens it; MP1/MP2 24u/1u (from
+    16u), which raises ds, MCS's drain, at ss_cold;
+  - MPD 40u/1u in moderate inversion (Vsg 0.58 V at ss_cold, 0.50 V at tt), its copies scaled
+    5x (MPVB 20u, MPB 24u, MBSL/MBRL 5u), MAT 100u/1u (2.5 x MPD): MAT's margin at ss_cold went
+    from 19 to 59 mV with V(s) 30 mV higher, and pb carries 194 um2 of gate in place of 339;
+  - RSM 7.8 kohm (15 um, from 4.1 kohm) lifts V(s) to 0.47 V at ss_cold (MCR 53 mV), MBS/MBR
+    6u (from 7u) lift ys and yr by 6 to 10 mV for the pairs at ss_hot (55 mV); MPBC 8u (from
+    16u) takes a higher Vsg so that it keeps its margin under s at ss_hot.
+  Result (`signoff sim signoff/botla.toml det_headroom --corner C`, schematic): 105.0 / 54.9 /
+  53.3 / 103.3 mV at tt / ss_hot / ss_cold / ff_cold (worst MP1, MR2, MCR, MP1C). The no-tone
+  checks on the same netlist: det_read's pre_notone_mv -11.4 mV at ss_cold and -4.4 mV at ss_hot
+  (-14.3 and -0.8 mV before), selftest_notone at ss_cold pass 0. ibdet still sets the currents:
+  the margins rest on current densities (ratios of copies of one diode), not on its value.
+
+**Why attempt 2 of 21 read +24.4 mV with no tone at ss_cold (partly found).** det_read's no-tone
+run alone (600 ns, inner nodes saved) on the new design, MA1/MA2 140u: vdet and vf stay flat
+within 1 mV from 20 ns after zero falls to the presence sample (-11.4 mV). The same with only
+MA1/MA2 at attempt 2's 240u/0.3u: -5.8 mV, and s creeps up 2.7 mV (vf 7 mV) over the 200 ns after
+the memory opens, where it stays flat with 140u. The input pair's 0.5 pF more gate on s and x
+slows the zero phase, which ends with a current left unbalanced at s; once the memory opens, s
+integrates it on its own capacitance (Z(s) about 1 Mohm). Also seen: the vhold that the
+presence check compares with is taken one cycle before zero falls, while vf is still coming down
+from its start-up overshoot (+10 mV at 238 ns in det_read's 8-cycle zero phase at ss_cold), so
+part of the no-tone margin is that overshoot, not CK's kick. The rest of attempt 2's +24 mV
+(the stacked 9u/0.5u vcp diodes at 2.5 uA, slow to come down from their off-state clamp) was not
+run again.
+
 ### botla_comp
 
 **Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
