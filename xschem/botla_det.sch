@@ -352,18 +352,18 @@ C {sg13g2_pr/cap_cmim.sym} 1400 6080 0 0 {name=C2 model=cap_cmim w=5.1u l=5.1u m
 C {lab_pin.sym} 1400 6050 0 0 {name=l235 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1400 6110 0 0 {name=l236 sig_type=std_logic lab=vf}
 T {C2: 40 fF unit-sized feedback cap (5.1 x 5.1 um), bottom plate on vf} 1700 6060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6240 0 0 {name=MRS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6240 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6210 0 0 {name=l237 sig_type=std_logic lab=vf}
 C {lab_pin.sym} -20 6240 0 0 {name=l238 sig_type=std_logic lab=zz}
 C {lab_pin.sym} 20 6270 0 0 {name=l239 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 6240 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {MRS: reset switch of the SC stage (vf to x) during zero, 0.5u/0.13u at about 0.35 V} 300 6220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6240 0 0 {name=MRSD l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRS: reset switch of the SC stage (vf to x) during zero, 2u/0.13u: its on-resistance with C1 is a pole inside the OTA's unity-gain loop; at 0.5u the zero phase rang (vf 7 mV off x at its end at ss_cold)} 300 6220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6240 0 0 {name=MRSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6210 0 0 {name=l241 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 6240 0 0 {name=l242 sig_type=std_logic lab=zb}
 C {lab_pin.sym} 1420 6270 0 0 {name=l243 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 6240 0 0 {name=l244 sig_type=std_logic lab=vss}
-T {MRSD: half-size dummy (0.25u) on x, driven by zb} 1700 6220 0 0 0.2 0.2 {}
+T {MRSD: half-size dummy (1u) on x, driven by zb} 1700 6220 0 0 0.2 0.2 {}
 T {hold and matched dummy} 0 6400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6400 0 0 {name=MH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6370 0 0 {name=l245 sig_type=std_logic lab=vf}
@@ -507,13 +507,13 @@ C {lab_pin.sym} 1380 8480 0 0 {name=l342 sig_type=std_logic lab=zz}
 C {lab_pin.sym} 1420 8450 0 0 {name=l343 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 1420 8480 0 0 {name=l344 sig_type=std_logic lab=s}
 T {MSWPD: half-size PMOS dummy on gm (gate zz, n-well at s), absorbs MSWP's channel charge when zero falls} 1700 8460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 8640 0 0 {name=MRSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8640 0 0 {name=MRSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 8670 0 0 {name=l345 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 8640 0 0 {name=l346 sig_type=std_logic lab=zzb}
 C {lab_pin.sym} 20 8610 0 0 {name=l347 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 20 8640 0 0 {name=l348 sig_type=std_logic lab=vf}
-T {MRSP: SC reset switch, PMOS half of a transmission gate with MRS (gate zzb), n-well tied to vf: without it the OTA's first slew at ss_cold took vf above the level where MRS conducts, the loop opened and vf stuck near 0.63 V; the well at vf keeps its junction on x nearly unbiased (x integrates any leakage on the 40 fF C2)} 300 8620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8640 0 0 {name=MRSPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MRSP: SC reset switch, 4u/0.13u, PMOS half of a transmission gate with MRS (gate zzb), n-well tied to vf: without it the OTA's first slew at ss_cold took vf above the level where MRS conducts, the loop opened and vf stuck near 0.63 V; the well at vf keeps its junction on x nearly unbiased (x integrates any leakage on the 40 fF C2)} 300 8620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 8640 0 0 {name=MRSPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 8670 0 0 {name=l349 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 8640 0 0 {name=l350 sig_type=std_logic lab=zz}
 C {lab_pin.sym} 1420 8610 0 0 {name=l351 sig_type=std_logic lab=x}

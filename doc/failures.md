@@ -275,6 +275,29 @@ part of the no-tone margin is that overshoot, not CK's kick. The rest of attempt
 (the stacked 9u/0.5u vcp diodes at 2.5 uA, slow to come down from their off-state clamp) was not
 run again.
 
+**The inject reading fell short at ss_hot near the decision point (R15, row edge_inferred).**
+Symptom: selftest_edge at ss_hot, low edge: 12.25 dB of RF gain read as 11.24 dB (error 1.005 dB;
+read_ref 19.0 mV, read_inj 10.1 mV against 12.8 mV for (G/5)^2), the high edge within 0.04 dB;
+the same on the bias mend above as before it (run r11_edge_ss_hot, commit f0b798f). Cause: found
+by a copy of the ss_hot selftest deck (nominal gain) saving the bias nodes, levels averaged over
+the clock period before each phase ends: the bias block's nd (the gate of its ibdet sink Mds)
+steps -44 uV when the reference path is selected and -100 uV in the inject phase, so ibdet's
+node rises 17 and 39 uV and pb 21 and 47 uV: ibdet falls by about 0.1% with the switch state
+(the bias block sees the tone through the centre tap, and its load changes with the state of
+the injection switch). The pairs move together and cancel at s, but I_B, 12 uA mirrored from pb
+straight into s, does not: about -4 nA in the reference phase and -9 nA in the inject phase,
+against a reading current of some tens of nA at the threshold. At 125 C the reading current is
+smallest, so the low edge suffered most. Fix (commit a1d4002): I_B from its own reference, MPBD
+(12u/1u diode, half of MPB) on RBD (96 kohm rppd) to vss through MNBD, clamped to vdd by MPBOF
+when en = 0, CBD 0.15 pF: I_B 12.9 / 9.9 / 8.3 / 17.0 uA at tt / ss_hot / ss_cold / ff_cold
+(12.1 / 11.2 / 8.1 / 14.3 uA from ibdet). Both edge transients on a copy of that run's decks with
+the new detector: low 12.25 dB read 12.39 dB (0.145 dB), high 15.24 dB read 15.44 dB (0.197 dB).
+det_headroom unchanged within 1 mV (103.7 / 54.8 / 54.4 / 103.3 mV).
+  Tried first: an ideal sample-and-hold of MPB's gate (a switch element and 10 pF in a scratch
+  copy, opened when zero falls) read 313 mV of reference with the tone; the held gate drifted,
+  and a held bias would carry its switch's charge injection into I_B in any case (2 uV on MPB's
+  gate is 1 mV at vdet). Not pursued.
+
 ### botla_comp
 
 **Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
