@@ -298,6 +298,40 @@ det_headroom unchanged within 1 mV (103.7 / 54.8 / 54.4 / 103.3 mV).
   and a held bias would carry its switch's charge injection into I_B in any case (2 uV on MPB's
   gate is 1 mV at vdet). Not pursued.
 
+**A no-tone presence at ss_cold in det_read once I_B had its own reference.** Symptom: det_read at
+ss_cold on commit a1d4002: pre_notone_mv +12.3 mV, cmp_pre_notone 1 (a part with no tone would
+pass the presence check); ss_hot -4.5 mV. Cause: the zero phase had not settled. det_read runs
+8 cycles of zero on a 20 uA stand-in for ibdet; with I_B at 8.3 uA the memory's loop rang (s
+0.502 V at 160 ns, 0.474 V at 220 ns), and the OTA, in unity gain through the 0.5u reset switch
+MRS and C1, followed it with vf 7 mV under x at 238 ns, when hold rises. vhold took that
+undershoot and vf came back up 17 mV once zero fell. On the design before (I_B 12 uA from the
+stand-in) the same ringing came from above, so vhold took an overshoot and the reading was
+-11.4 mV: that margin was not CK's kick either. Fix (commit 122e7f8): MRS 2u and MRSP 4u (from
+0.5u and 1u), dummies alike: vf, x and s agree within 0.2 mV from 238 ns on; det_read's no-tone
+run alone (inner nodes saved): -3.2 mV at ss_cold, -3.8 mV at ss_hot. A memory switch twice as
+wide instead (MSW 1.4u, MSWP 2.8u) gave +3.8 mV at ss_cold: not taken.
+
+**The held reference took the reading's charge from vf (B4, row hold_step, 1.0 mV on the
+schematic).** Symptom: signoff's selftest on commit 122e7f8: hold_step_mv 2.99 mV at ss_cold and
+1.45 mV at ss_hot (settle 0.16 and 0.17 us, gain error 0.35 and 0.25 dB); 1.26 mV at ss_hot on
+f0b798f. Cause: not the hold's edge. vhold is flat within 0.2 mV from hold's rise to the last
+decision at ss_cold. When hold falls for the four tracking cycles, vhold (CH plus the comparator
+follower's gate, about 1.9 pF) jumps from the held zero level to the reference reading. It takes
+that charge from vf, which dips 8 mV at ss_cold. The OTA restores it with a closed-loop time
+constant of about 60 ns: its 0.65 mA/V into about 4 pF on vdet and vhold, at the feedback factor
+C2 / (C1 + C2). So vf and vhold were still rising in the two cycles before hold, the window the
+figure compares with. The bias mends raised the reference reading at ss_cold to 51 mV, and with
+it the dip. Attempts (scratch copies of the whole-chain selftest deck, the detector swapped,
+figures from scripts/selftest_post.tcl):
+  - OTA 1.5x (MAT 150u/1u, MA1/MA2 210u/0.3u, MAN1/MAN2 6u/1u, densities kept, so det_headroom
+    is unchanged) and C1 11 um (from 13 um): hold_step 1.09 / 0.56 mV at ss_cold / ss_hot,
+    settle 0.274 / 0.178 us, gain error 0.66 / 0.07 dB, reference reading 38.0 / 18.4 mV. The
+    rest at ss_cold was vhold's own lag behind vf through the 4u/8u hold gate at mid-rail;
+  - the same with the hold and readout gates 2x (MH 8u, MHP 16u, MDD 8u, MDDP 16u, their dummies
+    alike, so vdet and vhold still see equal switches): 0.51 / 0.83 mV, settle 0.274 / 0.175 us,
+    gain error 0.51 / 0.06 dB. Kept (commit 767025f). At ss_hot the wider gates' off-state
+    capacitance couples more of the inject reading's rise into vhold (0.56 to 0.83 mV).
+
 ### botla_comp
 
 **Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
