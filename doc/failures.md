@@ -332,6 +332,18 @@ figures from scripts/selftest_post.tcl):
     gain error 0.51 / 0.06 dB. Kept (commit 767025f). At ss_hot the wider gates' off-state
     capacitance couples more of the inject reading's rise into vhold (0.56 to 0.83 mV).
 
+**The detector after these mends (commit 767025f, schematic, signoff sim at each corner,
+tt / ss_hot / ss_cold / ff_cold).** det_headroom 103.7 / 54.8 / 54.4 / 103.3 mV. selftest
+(`--samples 0`): pass 1 at each; settle_us 0.156 / 0.175 / 0.274 / 0.134; hold_step_mv 0.42 /
+0.83 / 0.51 / 0.59; gain_error_db 0.13 / 0.06 / 0.51 / 0.13; reference reading 23.9 / 18.4 /
+39.3 / 26.6 mV. selftest_edge: edge_error_db 0.078 / 0.095 / 0.053 / 0.034 (low / high edges
+0.078 / 0.058, 0.082 / 0.095, 0.036 / 0.053, 0.034 / 0.027 dB). selftest_notone at ss_cold:
+pass 0. selftest_rxoff at tt: pass 0, but its reference reading is +2.7 mV against the 5.5 mV
+margin: with the receiver off, I_B's own reference still feeds s while the OTA has no tail
+current. det_read pre_notone_mv -6.2 mV at ss_cold and -4.1 mV at ss_hot. Thin: the reference
+reading at ss_hot, 16.4 mV in the edge runs and 14.7 mV in det_read (its 20 uA stand-in for
+ibdet), against the 15 mV budget at the threshold; hold_step at ss_hot, 0.83 mV against 1.0 mV.
+
 ### botla_comp
 
 **Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
