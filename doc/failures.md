@@ -231,6 +231,119 @@ non-inverting stage's input follows the summing node. Fix: 80u/0.3u input pair i
 (Vsg 0.49 V at ss_cold): the node can rise to about 0.49 V at ss_cold before the tail leaves
 saturation.
 
+**Cascode and mirror biases that followed ibdet, not the devices (R9, R11, row det_headroom).**
+Symptom: det_headroom 82.3 / 39.4 / 17.2 / 46.3 mV at tt / ss_hot / ss_cold / ff_cold (MCR, MAT,
+MP1, MP1C), three attempts recorded in 21. Cause: vcp was RCP's I x R drop below vdd plus one PMOS
+Vsg, so it moved with ibdet (0.71 of its tt value at ss_cold) and rppd's corner, not with the
+PMOS mirror's own Vsg and Vdsat; and pb's diode MPD (8u/1u) ran in strong inversion (Vsg 0.61 V
+at ss_cold), so every copy of it had a large saturation voltage: the OTA tail MAT (80u/4u) needed
+0.18 V, which left V(s) no room between the replica cascode (V(s) - yr >= Vdsat(MCR) + 50 mV)
+and the OTA's input pair at 1.08 V. Fix (commit f0b798f), each step checked with det_headroom
+at the four corners in scratch decks (signoff's corner header and cells, the detector swapped):
+  - vcp from MPCP alone, a PMOS diode from vdd (1.5u/1u at 8 uA from MNCP 8u/0.3u): the same L as
+    MP1 at several times its density, so vdd - vcp is a PMOS Vth plus an overdrive that grows
+    with MP1's Vdsat over temperature and mobility. RCP is gone. Tried on the way: a triode PMOS
+    replica of MP1 under a replica of MP1C (the Sooch stack, 0.4u to 2u wide) set vcp 80 mV
+    lower at ss_hot than at ss_cold, where MP1C needs the opposite; the single diode's spread was
+    smaller, and centring its width (0.6u to 0.9u at 5 uA, then 1.5u at 8 uA) put MP1 at 61 mV
+    at ss_cold and MP1C over 55 mV at ss_hot;
+  - MP1C and MP2C 64u/0.5u (from 32u): the mirror's budget Vsg(MP1) - Vdsat(MP1) - Vdsat(MP1C)
+    is least at ss_hot (0.14 V with 32u), and a wider cascode widens it; MP1/MP2 24u/1u (from
+    16u), which raises ds, MCS's drain, at ss_cold;
+  - MPD 40u/1u in moderate inversion (Vsg 0.58 V at ss_cold, 0.50 V at tt), its copies scaled
+    5x (MPVB 20u, MPB 24u, MBSL/MBRL 5u), MAT 100u/1u (2.5 x MPD): MAT's margin at ss_cold went
+    from 19 to 59 mV with V(s) 30 mV higher, and pb carries 194 um2 of gate in place of 339;
+  - RSM 7.8 kohm (15 um, from 4.1 kohm) lifts V(s) to 0.47 V at ss_cold (MCR 53 mV), MBS/MBR
+    6u (from 7u) lift ys and yr by 6 to 10 mV for the pairs at ss_hot (55 mV); MPBC 8u (from
+    16u) takes a higher Vsg so that it keeps its margin under s at ss_hot.
+  Result (`signoff sim signoff/botla.toml det_headroom --corner C`, schematic): 105.0 / 54.9 /
+  53.3 / 103.3 mV at tt / ss_hot / ss_cold / ff_cold (worst MP1, MR2, MCR, MP1C). The no-tone
+  checks on the same netlist: det_read's pre_notone_mv -11.4 mV at ss_cold and -4.4 mV at ss_hot
+  (-14.3 and -0.8 mV before), selftest_notone at ss_cold pass 0. ibdet still sets the currents:
+  the margins rest on current densities (ratios of copies of one diode), not on its value.
+
+**Why attempt 2 of 21 read +24.4 mV with no tone at ss_cold (partly found).** det_read's no-tone
+run alone (600 ns, inner nodes saved) on the new design, MA1/MA2 140u: vdet and vf stay flat
+within 1 mV from 20 ns after zero falls to the presence sample (-11.4 mV). The same with only
+MA1/MA2 at attempt 2's 240u/0.3u: -5.8 mV, and s creeps up 2.7 mV (vf 7 mV) over the 200 ns after
+the memory opens, where it stays flat with 140u. The input pair's 0.5 pF more gate on s and x
+slows the zero phase, which ends with a current left unbalanced at s; once the memory opens, s
+integrates it on its own capacitance (Z(s) about 1 Mohm). Also seen: the vhold that the
+presence check compares with is taken one cycle before zero falls, while vf is still coming down
+from its start-up overshoot (+10 mV at 238 ns in det_read's 8-cycle zero phase at ss_cold), so
+part of the no-tone margin is that overshoot, not CK's kick. The rest of attempt 2's +24 mV
+(the stacked 9u/0.5u vcp diodes at 2.5 uA, slow to come down from their off-state clamp) was not
+run again.
+
+**The inject reading fell short at ss_hot near the decision point (R15, row edge_inferred).**
+Symptom: selftest_edge at ss_hot, low edge: 12.25 dB of RF gain read as 11.24 dB (error 1.005 dB;
+read_ref 19.0 mV, read_inj 10.1 mV against 12.8 mV for (G/5)^2), the high edge within 0.04 dB;
+the same on the bias mend above as before it (run r11_edge_ss_hot, commit f0b798f). Cause: found
+by a copy of the ss_hot selftest deck (nominal gain) saving the bias nodes, levels averaged over
+the clock period before each phase ends: the bias block's nd (the gate of its ibdet sink Mds)
+steps -44 uV when the reference path is selected and -100 uV in the inject phase, so ibdet's
+node rises 17 and 39 uV and pb 21 and 47 uV: ibdet falls by about 0.1% with the switch state
+(the bias block sees the tone through the centre tap, and its load changes with the state of
+the injection switch). The pairs move together and cancel at s, but I_B, 12 uA mirrored from pb
+straight into s, does not: about -4 nA in the reference phase and -9 nA in the inject phase,
+against a reading current of some tens of nA at the threshold. At 125 C the reading current is
+smallest, so the low edge suffered most. Fix (commit a1d4002): I_B from its own reference, MPBD
+(12u/1u diode, half of MPB) on RBD (96 kohm rppd) to vss through MNBD, clamped to vdd by MPBOF
+when en = 0, CBD 0.15 pF: I_B 12.9 / 9.9 / 8.3 / 17.0 uA at tt / ss_hot / ss_cold / ff_cold
+(12.1 / 11.2 / 8.1 / 14.3 uA from ibdet). Both edge transients on a copy of that run's decks with
+the new detector: low 12.25 dB read 12.39 dB (0.145 dB), high 15.24 dB read 15.44 dB (0.197 dB).
+det_headroom unchanged within 1 mV (103.7 / 54.8 / 54.4 / 103.3 mV).
+  Tried first: an ideal sample-and-hold of MPB's gate (a switch element and 10 pF in a scratch
+  copy, opened when zero falls) read 313 mV of reference with the tone; the held gate drifted,
+  and a held bias would carry its switch's charge injection into I_B in any case (2 uV on MPB's
+  gate is 1 mV at vdet). Not pursued.
+
+**A no-tone presence at ss_cold in det_read once I_B had its own reference.** Symptom: det_read at
+ss_cold on commit a1d4002: pre_notone_mv +12.3 mV, cmp_pre_notone 1 (a part with no tone would
+pass the presence check); ss_hot -4.5 mV. Cause: the zero phase had not settled. det_read runs
+8 cycles of zero on a 20 uA stand-in for ibdet; with I_B at 8.3 uA the memory's loop rang (s
+0.502 V at 160 ns, 0.474 V at 220 ns), and the OTA, in unity gain through the 0.5u reset switch
+MRS and C1, followed it with vf 7 mV under x at 238 ns, when hold rises. vhold took that
+undershoot and vf came back up 17 mV once zero fell. On the design before (I_B 12 uA from the
+stand-in) the same ringing came from above, so vhold took an overshoot and the reading was
+-11.4 mV: that margin was not CK's kick either. Fix (commit 122e7f8): MRS 2u and MRSP 4u (from
+0.5u and 1u), dummies alike: vf, x and s agree within 0.2 mV from 238 ns on; det_read's no-tone
+run alone (inner nodes saved): -3.2 mV at ss_cold, -3.8 mV at ss_hot. A memory switch twice as
+wide instead (MSW 1.4u, MSWP 2.8u) gave +3.8 mV at ss_cold: not taken.
+
+**The held reference took the reading's charge from vf (B4, row hold_step, 1.0 mV on the
+schematic).** Symptom: signoff's selftest on commit 122e7f8: hold_step_mv 2.99 mV at ss_cold and
+1.45 mV at ss_hot (settle 0.16 and 0.17 us, gain error 0.35 and 0.25 dB); 1.26 mV at ss_hot on
+f0b798f. Cause: not the hold's edge. vhold is flat within 0.2 mV from hold's rise to the last
+decision at ss_cold. When hold falls for the four tracking cycles, vhold (CH plus the comparator
+follower's gate, about 1.9 pF) jumps from the held zero level to the reference reading. It takes
+that charge from vf, which dips 8 mV at ss_cold. The OTA restores it with a closed-loop time
+constant of about 60 ns: its 0.65 mA/V into about 4 pF on vdet and vhold, at the feedback factor
+C2 / (C1 + C2). So vf and vhold were still rising in the two cycles before hold, the window the
+figure compares with. The bias mends raised the reference reading at ss_cold to 51 mV, and with
+it the dip. Attempts (scratch copies of the whole-chain selftest deck, the detector swapped,
+figures from scripts/selftest_post.tcl):
+  - OTA 1.5x (MAT 150u/1u, MA1/MA2 210u/0.3u, MAN1/MAN2 6u/1u, densities kept, so det_headroom
+    is unchanged) and C1 11 um (from 13 um): hold_step 1.09 / 0.56 mV at ss_cold / ss_hot,
+    settle 0.274 / 0.178 us, gain error 0.66 / 0.07 dB, reference reading 38.0 / 18.4 mV. The
+    rest at ss_cold was vhold's own lag behind vf through the 4u/8u hold gate at mid-rail;
+  - the same with the hold and readout gates 2x (MH 8u, MHP 16u, MDD 8u, MDDP 16u, their dummies
+    alike, so vdet and vhold still see equal switches): 0.51 / 0.83 mV, settle 0.274 / 0.175 us,
+    gain error 0.51 / 0.06 dB. Kept (commit 767025f). At ss_hot the wider gates' off-state
+    capacitance couples more of the inject reading's rise into vhold (0.56 to 0.83 mV).
+
+**The detector after these mends (commit 767025f, schematic, signoff sim at each corner,
+tt / ss_hot / ss_cold / ff_cold).** det_headroom 103.7 / 54.8 / 54.4 / 103.3 mV. selftest
+(`--samples 0`): pass 1 at each; settle_us 0.156 / 0.175 / 0.274 / 0.134; hold_step_mv 0.42 /
+0.83 / 0.51 / 0.59; gain_error_db 0.13 / 0.06 / 0.51 / 0.13; reference reading 23.9 / 18.4 /
+39.3 / 26.6 mV. selftest_edge: edge_error_db 0.078 / 0.095 / 0.053 / 0.034 (low / high edges
+0.078 / 0.058, 0.082 / 0.095, 0.036 / 0.053, 0.034 / 0.027 dB). selftest_notone at ss_cold:
+pass 0. selftest_rxoff at tt: pass 0, but its reference reading is +2.7 mV against the 5.5 mV
+margin: with the receiver off, I_B's own reference still feeds s while the OTA has no tail
+current. det_read pre_notone_mv -6.2 mV at ss_cold and -4.1 mV at ss_hot. Thin: the reference
+reading at ss_hot, 16.4 mV in the edge runs and 14.7 mV in det_read (its 20 uA stand-in for
+ibdet), against the 15 mV budget at the threshold; hold_step at ss_hot, 0.83 mV against 1.0 mV.
+
 ### botla_comp
 
 **Offset too large with one preamplifier stage.** Symptom: sigma 0.5 mV (20 samples) against a
