@@ -77,9 +77,9 @@ set mos {
     MHD    n 2    0.13 1  vhold hh  vhold vss
     MHP    p 8    0.13 1  vhold hh  vf  vdd
     MHPD   p 4    0.13 1  vhold hb  vhold vdd
-    MDD    n 4    0.13 1  vf   vdd  vdet vss
+    MDD    n 4    0.13 1  vdet vdd  vf  vss
     MDDD   n 2    0.13 1  vdet hh   vdet vss
-    MDDP   p 8    0.13 1  vdet vss  vf  vdd
+    MDDP   p 8    0.13 1  vf   vss  vdet vdd
     MDDPD  p 4    0.13 1  vdet hb   vdet vdd
     IENP   p 1    0.13 1  enb  en   vdd vdd
     IENN   n 0.5  0.13 1  enb  en   vss vss
@@ -110,18 +110,18 @@ set mos {
     MOFVBN n 0.5  0.13 1  vbn  enb  vss vss
     MOFVCP p 0.5  0.13 1  vcp  en   vdd vdd
 }
-# rppd, w 0.5: name L(total) segments upper-end net lower-end net (an even count puts both ends
-# at the top of the row; one segment puts the second net at the bottom)
+# rppd, w 0.5: name L(total) segments first net second net, and where an even number of
+# segments puts both ends (top or bottom of the row); one segment puts the first net at the top
 set res {
-    RL    490  20 s     vss
-    RCP   290  10 vdd   ycp
-    RSM   8    2  sm    vss
-    RBS1  9.5  1  vbn   gs1
-    RBS2  9.5  1  vbn   gs2
-    RBR1  9.5  1  vbn   gr1
-    RBR2  9.5  1  vbn   gr2
-    RLP   98   8  inp_sw vss
-    RLN   98   8  inn_sw vss
+    RL    490  20 s      vss top
+    RCP   290  10 vdd    ycp top
+    RSM   8    2  sm     vss top
+    RBS1  9.5  1  gs1    vbn -
+    RBS2  9.5  1  gs2    vbn -
+    RBR1  9.5  1  gr1    vbn -
+    RBR2  9.5  1  gr2    vbn -
+    RLP   98   8  inp_sw vss bottom
+    RLN   98   8  inn_sw vss bottom
 }
 # cap_cmim: name W L top-plate net bottom-plate net
 set caps {
@@ -150,47 +150,47 @@ set caps {
 # or a gap in um.
 set quad {MS1 MS2 MR1 MR2 MR2 MR1 MS2 MS1 MS1 MS2 MR1 MR2 MR2 MR1 MS2 MS1}
 set rows [list \
+    input  cIn cG  up   {RLP 2 RBS1 RBR1 CS1A CS2A CR1A CR2A CR2B CR1B CS2B CS1B RBR2 RBS2 2 RLN} \
+    quad   cG  cQ  down [concat 24.6 DUM DUM $quad DUM DUM] \
+    casc   cC0 cC1 up   [concat MOFVGCS MBS [lrepeat 8 MCS] [lrepeat 8 MCR] MBR MOFVGCR] \
     res    {}  cR  up   {RL 2 RCP 2 RSM} \
-    casc   cC0 cC1 up   [concat MOFVGCS MBS [lrepeat 8 MCS] [lrepeat 8 MCR] MBR MOFVGCR 2 MM MSW MSWD] \
-    quad   cQ  cG  up   [concat 24.6 DUM DUM $quad DUM DUM] \
-    input  cG  cI  down {RLP 2 RBS1 RBR1 CS1A CS2A CR1A CR2A CR2B CR1B CS2B CS1B RBR2 RBS2 2 RLN} \
-    logicn cL0 cL1 up   {IENN IZ1N IZ2N IZ3N IZ4N IH1N IH2N MOFVF MOFTL MRS MRSD MAN1 MAN2} \
-    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPVB MPCP MOFVCP MPOF} \
-    logicp cP0 cP1 down {IENP IZ1P IZ2P IZ3P IZ4P IH1P IH2P MOFDS} \
     mirror cM0 cM1 down [concat MBSL MP1C MP1C MP1C MP1C MP2C MP2C MP2C MP2C MP1 MP2 MP2 MP1 \
-                            MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL 3 MPBC MPBC MPB MPBC MPBC] \
+                            MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL 3 MPBC MPBC MPB MPBC MPBC 3 MOFDS] \
     ota    cO0 cO1 down [concat MAT MAT MAT MAT 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 MAT MAT MAT MAT \
-                            3 MSWP MSWPD 3 MRSP MRSPD] \
-    switch cH  cV  down {MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
+                            3 MSWP MSWPD 3 MRSP MRSPD 3 MM MSW MSWD MAN1 MAN2 MRS MRSD MOFVF MOFTL] \
+    caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB} \
+    switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
-    caps   cK  cT  down {CM 2 C1 2 C2 2 CVB} \
+    logicn cL0 cL1 up   {IENN IZ1N IZ2N IZ3N IZ4N IH1N IH2N} \
+    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPVB MPCP MOFVCP MPOF} \
+    logicp cP0 cP1 down {IENP IZ1P IZ2P IZ3P IZ4P IH1P IH2P} \
 ]
-# tracks of each channel, bottom to top
+# tracks of each channel, bottom to top: a net missing here is added on top; NET#k is a shield
+# track of NET; A|B puts A and B on one track, each over its own span
 array set cnets {
-    cR  {vss sm s ycp vdd}
-    cC0 {vss ys yr vgcs vgcr ds s sm gm}
-    cC1 {enb ys yr vgcs vgcr gm zz zb}
-    cQ  {vss ys yr}
-    cG  {vss gs1 gr1 gs2 gr2}
-    cI  {vss inp_sw inn_sw vbn}
-    cL0 {vss enb zb zz nz zzb hb hh vf tl x na}
-    cL1 {en zero zb zz hold hb enb x na}
-    cB0 {ibdet vss pb vbn vcp}
-    cB1 {en vbn enb}
-    cP0 {en zero zb hold hb zz}
-    cP1 {enb zb zz zzb hb hh vdd ds}
-    cM0 {pb ds vcp}
-    cM1 {vgcs vgcr dp1 dp2 dpb ds s vdd}
-    cO0 {pb s x zzb zz}
-    cO1 {vdd tl na vf s gm x}
-    cH  {vss hh hb vdd}
-    cV  {vss vdet vf vhold vdd}
-    cK  {vss zb gm x vbn}
+    cIn {vss inp_sw vss#1 inn_sw vbn}
+    cG  {vss gs1 vss#1 gr1 vss#2 gs2 vss#3 gr2 vss#4}
+    cQ  {vss ys vss#1 yr}
+    cC0 {vss ys yr vgcs vgcr ds s}
+    cC1 {enb ys yr vgcs vgcr}
+    cR  {vss sm vdd s ycp}
+    cM0 {pb vcp ds en}
+    cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss s}
+    cO0 {pb vss s vdd x enb na zz zzb zb gm}
+    cO1 {vdd tl na vf vss s vdd#1 gm vss#1 x vbn}
     cT  {vss vf}
+    cH  {vss hh hb vdd}
+    cV  {vhold|vdet vss vf vdd}
+    cK  {vss zb}
 }
-# Metal4 trunks left of the rows, left to right
-set trunkorder {vss vdd en enb zero zb zz zzb hold hb hh pb vbn vcp ycp ds s sm gm ys yr vgcs vgcr
-                dp1 dp2 dpb tl na vf x}
+# tracks of one length across the channel, so the four gates see the same wiring
+array set equal {
+    cG {gs1 gr1 gs2 gr2 vss#1 vss#2 vss#3 vss#4}
+}
+# Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones
+set trunkorder {hold zero en enb zz zzb zb nz hh hb ycp vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl
+                vdd s vss gm vdd ds vss x vdd vf vss sm vdd ys vss yr}
+set trunkpitch 1.0
 
 # ---------------------------------------------------------------- geometry (um)
 set tp 0.5     ;# track pitch: 0.2 um Metal3, 0.3 um space
@@ -265,11 +265,11 @@ foreach {name t w l nf d g s b} $mos {
     }
     set dev($name) [list mos $t $nf $d $g $s $b]
 }
-foreach {name l nseg a b} $res {
+foreach {name l nseg a b ends} $res {
     set sl [fmt [expr {double($l) / $nseg}]]
     set key r[string map {. p} $sl]
     set dtype($key) [list sg13g2::rppd [list w $rw l $sl m 1 nx 1 bar 0 guard 0 doports 1]]
-    set dev($name) [list res $key $nseg $a $b]
+    set dev($name) [list res $key $nseg $a $b $ends]
 }
 foreach {name w l top bot} $caps {
     set key c[string map {. p} $w]x[string map {. p} $l]
@@ -277,9 +277,9 @@ foreach {name w l top bot} $caps {
     set dev($name) [list cap $key $top $bot]
 }
 # the quad's shorted dummy: a finger of the pair's size
-set dtype(dumup) $dtype($mkey(MS1,up))
 set dev(DUM) [list mos n 1 vss vss vss vss]
-set mkey(DUM,up) dumup
+set mkey(DUM,up) $mkey(MS1,up)
+set mkey(DUM,down) $mkey(MS1,down)
 
 # one of each type in a scratch cell, for its size and terminals
 load botla_det_devs
@@ -313,8 +313,8 @@ foreach {rname cb ca side items} $rows {
                 lappend cells [list mos ${it}_$k $mkey($it,$side) $t $d $g $s $b]
             }
             res {
-                lassign $dev($it) - key nseg a b
-                lappend cells [list res $it $key $nseg $a $b]
+                lassign $dev($it) - key nseg a b ends
+                lappend cells [list res $it $key $nseg $a $b $ends]
             }
             cap {
                 lassign $dev($it) - key top bot
@@ -341,17 +341,38 @@ foreach {rname cb ca side cells} $rowcells {
     foreach c $cells {
         switch [lindex $c 0] {
             mos { lassign $c - inst t mt d g s b; needs $sdc $d $s $b; needs $gc $g }
-            res { lassign $c - name t nseg a b; if {$nseg == 1} { needs $ca $a; needs $cb $b } else { needs $ca $a $b } }
-            cap { lassign $c - name t top bot; needs $cb $top; needs $ca $bot }
+            res {
+                lassign $c - name t nseg a b ends
+                if {$nseg == 1} { needs $ca $a; needs $cb $b } elseif {$ends eq "top"} { needs $ca $a $b } else { needs $cb $a $b }
+            }
+            cap {
+                lassign $c - name t top bot
+                if {$side eq "up"} { needs $ca $top; needs $cb $bot } else { needs $cb $top; needs $ca $bot }
+            }
         }
     }
 }
+# a track entry's nets: NET#k is NET, A|B is A and B
+proc entnets {e} { return [split [regsub {#\d+$} $e ""] |] }
 foreach c [array names need] {
     if {![info exists cnets($c)]} { set cnets($c) {} }
     set l {}
-    foreach n $cnets($c) { if {[lsearch -exact $need($c) $n] >= 0} { lappend l $n } else { puts "botla_det: $c/$n unused" } }
-    foreach n $need($c) { if {[lsearch -exact $l $n] < 0} { lappend l $n; puts "botla_det: $c/$n added" } }
+    set have {}
+    foreach e $cnets($c) {
+        set keep 0
+        foreach n [entnets $e] { if {[lsearch -exact $need($c) $n] >= 0} { set keep 1 } }
+        if {[string match *#* $e]} { set keep 1 }
+        if {$keep} { lappend l $e; lappend have {*}[entnets $e] } else { puts "botla_det: $c/$e unused" }
+    }
+    foreach n $need($c) { if {[lsearch -exact $have $n] < 0} { lappend l $n; puts "botla_det: $c/$n added" } }
     set cnets($c) $l
+}
+# every channel's nets, for the trunks
+proc channets {c} {
+    global cnets
+    set l {}
+    foreach e $cnets($c) { foreach n [entnets $e] { if {[lsearch -exact $l $n] < 0} { lappend l $n } } }
+    return $l
 }
 
 # ---------------------------------------------------------------- vertical stack
@@ -371,8 +392,9 @@ set placed_ch {}
 proc place_chan {c} {
     global y cnets tp ty placed_ch cgap
     if {[lsearch -exact $placed_ch $c] >= 0} { return 0 }
-    foreach net $cnets($c) {
-        set ty($c,$net) [r5 $y]
+    foreach e $cnets($c) {
+        set ty($c,$e) [r5 $y]
+        foreach n [entnets $e] { if {![string match *#* $e]} { set ty($c,$n) [r5 $y] } }
         set y [expr {$y + $tp}]
     }
     set y [expr {$y - $tp}]
@@ -511,14 +533,16 @@ foreach {rname cb ca side cells} $rowcells {
         }
         if {$kind eq "res"} {
             # segments side by side, tops aligned; joined alternately at the bottom and the top
-            lassign $c - name t nseg a b
+            lassign $c - name t nseg a b ends
             set yt [expr {$y2 - [th $t]}]
             for {set k 1} {$k <= $nseg} {incr k} {
                 set bb(${name}_$k) [put ${name}_$k $t $x $yt]
                 set x [expr {[lindex $bb(${name}_$k) 2] + $rgap}]
             }
+            set far [expr {$ends eq "bottom" ? "R1" : "R2"}]
+            set near [expr {$ends eq "bottom" ? "R2" : "R1"}]
             for {set k 1} {$k < $nseg} {incr k} {
-                set T [expr {$k % 2 ? "R2" : "R1"}]
+                set T [expr {$k % 2 ? $far : $near}]
                 lassign $term(${name}_$k,$T) xa ya
                 lassign $term(${name}_[expr {$k + 1}],$T) xb yb
                 pt metal2 [expr {$xa - 0.18}] [expr {$ya - 0.18}] [expr {$xb + 0.18}] [expr {$ya + 0.18}]
@@ -528,8 +552,9 @@ foreach {rname cb ca side cells} $rowcells {
                 tstub ${name}_1 R2 $b $cb
             } else {
                 if {$nseg % 2} { error "$name: an odd number of segments over one" }
-                tstub ${name}_1 R1 $a $ca
-                tstub ${name}_$nseg R1 $b $ca
+                set ce [expr {$ends eq "bottom" ? $cb : $ca}]
+                tstub ${name}_1 $near $a $ce
+                tstub ${name}_$nseg $near $b $ce
             }
             set prev res
             continue
@@ -537,23 +562,33 @@ foreach {rname cb ca side cells} $rowcells {
         if {$kind eq "cap"} {
             # bottom plate (Metal5) by Via4 in its top rim, Metal4 up; top plate by a TopMetal1
             # strap down past the cap to TopVia1 on a Metal5 island, Via4, Metal4 down
+            # side down: top plate into the channel below, bottom plate into the one above; side
+            # up the other way round
             lassign $c - name t top bot
-            set ycap [expr {$y1 + 3.0}]
+            if {$side eq "up"} {
+                set ycap $y1; set dir 1.0; set ct $ca; set cbot $cb
+            } else {
+                set ycap [expr {$y1 + 3.0}]; set dir -1.0; set ct $cb; set cbot $ca
+            }
             set bb($name) [put $name $t $x $ycap]
             lassign $bb($name) kx1 ky1 kx2 ky2
             set kxc [expr {($kx1 + $kx2) / 2.0}]
+            set kyc [expr {($ky1 + $ky2) / 2.0}]
+            set hk [expr {($ky2 - $ky1) / 2.0}]
             set xb [expr {$kxc + 0.6}]
-            via4_at $xb [expr {$ky2 - 0.3}]
-            stub $bot $xb [expr {$ky2 - 0.3}] $ca metal4
+            set yb [expr {$kyc - $dir * ($hk - 0.3)}]
+            via4_at $xb $yb
+            stub $bot $xb $yb $cbot metal4
             # the strap no wider than the top-plate contact (TM1.a, TM1.b at a small MIM)
             set xt $kxc
             set hw [expr {min(1.0, ($kx2 - $kx1 - 1.6) / 2.0)}]
-            set yi [expr {$ky1 - 1.6}]
-            pt metal6 [expr {$xt - $hw}] [expr {$yi - 1.0}] [expr {$xt + $hw}] [expr {$ky1 + 1.5}]
+            set yi [expr {$kyc + $dir * ($hk + 1.6)}]
+            set ye [expr {$kyc + $dir * ($hk - 1.5)}]
+            pt metal6 [expr {$xt - $hw}] [expr {min($yi - 1.0, $ye)}] [expr {$xt + $hw}] [expr {max($yi + 1.0, $ye)}]
             bx [expr {$xt - 0.31}] [expr {$yi - 0.31}] [expr {$xt + 0.31}] [expr {$yi + 0.31}]
             kitvia 5
             via4_at $xt $yi
-            stub $top $xt $yi $cb metal4
+            stub $top $xt $yi $ct metal4
             set x [expr {$kx2 + $dgap}]
             set prev cap
             continue
@@ -587,40 +622,84 @@ foreach gr $groups {
 }
 
 # ---------------------------------------------------------------- trunks and tracks
-set trunkx [dict create]
+# a net on more than one channel gets a trunk; vss and vdd get one wherever the order names them
+set chans [array names cnets]
+proc nchan {net} {
+    global chans
+    set cnt 0
+    foreach c $chans { if {[lsearch -exact [channets $c] $net] >= 0} { incr cnt } }
+    return $cnt
+}
+set trunks {}
 set k 0
 foreach net $trunkorder {
-    set cnt 0
-    foreach c [array names cnets] { if {[lsearch -exact $cnets($c) $net] >= 0} { incr cnt } }
-    if {$cnt > 1} {
-        dict set trunkx $net [expr {$x0 - 2.0 - ([llength $trunkorder] - $k) * 0.6}]
+    if {[nchan $net] > 1} {
+        lappend trunks [list $net [expr {$x0 - 2.0 - ([llength $trunkorder] - $k) * $trunkpitch}]]
     }
     incr k
 }
-foreach c [array names cnets] {
-    foreach net $cnets($c) {
-        set cnt 0
-        foreach cc [array names cnets] { if {[lsearch -exact $cnets($cc) $net] >= 0} { incr cnt } }
-        if {$cnt > 1 && ![dict exists $trunkx $net]} { error "$net is on several channels and has no trunk" }
+proc trunkxs {net} {
+    global trunks
+    set l {}
+    foreach t $trunks { if {[lindex $t 0] eq $net} { lappend l [lindex $t 1] } }
+    return $l
+}
+foreach c $chans {
+    # the span of each entry: its taps, its trunks; the equal group's common span
+    set span [dict create]
+    foreach e $cnets($c) {
         set xsn {}
-        foreach tap $taps { lassign $tap tc tn tx; if {$tc eq $c && $tn eq $net} { lappend xsn $tx } }
-        if {[dict exists $trunkx $net]} {
-            set xt [dict get $trunkx $net]
-            lappend xsn $xt
-            via3_at $xt $ty($c,$net)
-            lappend trunkpts($net) $ty($c,$net)
+        if {[string match *#* $e]} {
+            set n [entnets $e]
+            set xsn [trunkxs $n]
+            if {![llength $xsn]} { error "shield $c/$e has no trunk" }
+        } else {
+            foreach n [entnets $e] {
+                set xn {}
+                foreach tap $taps { lassign $tap tc tn tx; if {$tc eq $c && $tn eq $n} { lappend xn $tx } }
+                lappend xn {*}[trunkxs $n]
+                if {[nchan $n] > 1 && ![llength [trunkxs $n]]} { error "$n is on several channels and has no trunk" }
+                if {![llength $xn]} { error "track $c/$n has no terminal" }
+                dict set span $n $xn
+            }
+            continue
         }
-        if {[llength $xsn] < 1} { error "track $c/$net has no terminal" }
-        set yt $ty($c,$net)
-        set tx1($c,$net) [expr {[tcl::mathfunc::min {*}$xsn] - 0.145}]
-        set tx2($c,$net) [expr {[tcl::mathfunc::max {*}$xsn] + 0.145}]
-        if {$tx2($c,$net) - $tx1($c,$net) < 2.0} { set tx2($c,$net) [expr {$tx1($c,$net) + 2.0}] }
-        pt metal3 $tx1($c,$net) [expr {$yt - 0.1}] $tx2($c,$net) [expr {$yt + 0.1}]
+        dict set span $e $xsn
+    }
+    if {[info exists equal($c)]} {
+        set lo 1e9; set hi -1e9
+        foreach n $equal($c) {
+            if {[string match *#* $n]} continue
+            foreach tap $taps { lassign $tap tc tn tx; if {$tc eq $c && $tn eq $n} { set lo [expr {min($lo, $tx)}]; set hi [expr {max($hi, $tx)}] } }
+        }
+        foreach n $equal($c) { dict set span $n [concat [dict get $span $n] $lo $hi] }
+    }
+    foreach e $cnets($c) {
+        set yt $ty($c,$e)
+        set ns [expr {[string match *#* $e] ? [list $e] : [entnets $e]}]
+        set prevhi -1e9
+        foreach n $ns {
+            set xsn [dict get $span $n]
+            set net [lindex [entnets $n] 0]
+            foreach xt [trunkxs $net] {
+                via3_at $xt $yt
+                lappend trunkpts($net,$xt) $yt
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xsn] - 0.145}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xsn] + 0.145}]
+            if {$x2 - $x1 < 2.0} { set x2 [expr {$x1 + 2.0}] }
+            if {$x1 < $prevhi + 0.3} { error "$c: the nets of $e overlap" }
+            set prevhi $x2
+            set tx1($c,$n) $x1; set tx2($c,$n) $x2
+            pt metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
+        }
     }
 }
-dict for {net xt} $trunkx {
-    set ylo [expr {[tcl::mathfunc::min {*}$trunkpts($net)] - 0.145}]
-    set yhi [expr {[tcl::mathfunc::max {*}$trunkpts($net)] + 0.145}]
+foreach t $trunks {
+    lassign $t net xt
+    if {![info exists trunkpts($net,$xt)]} continue
+    set ylo [expr {[tcl::mathfunc::min {*}$trunkpts($net,$xt)] - 0.145}]
+    set yhi [expr {[tcl::mathfunc::max {*}$trunkpts($net,$xt)] + 0.145}]
     pt metal4 [expr {$xt - 0.1}] $ylo [expr {$xt + 0.1}] $yhi
 }
 
@@ -638,7 +717,7 @@ foreach a $stubs {
 
 # ---------------------------------------------------------------- ports, on Metal3 tracks
 set pn 0
-foreach {net c} {inp_sw cI inn_sw cI en cL1 zero cL1 hold cL1 vdet cV vhold cV ibdet cB0 vdd cV vss cV} {
+foreach {net c} {inp_sw cIn inn_sw cIn en cL1 zero cL1 hold cL1 vdet cV vhold cV ibdet cB0 vdd cV vss cV} {
     incr pn
     set lx [r5 [expr {($tx1($c,$net) + $tx2($c,$net)) / 2.0}]]
     set ly $ty($c,$net)
@@ -647,13 +726,14 @@ foreach {net c} {inp_sw cI inn_sw cI en cL1 zero cL1 hold cL1 vdet cV vhold cV i
     port make $pn
 }
 # inner nets keep their schematic names in the extraction
-foreach {net c} {s cR ys cQ yr cQ gs1 cG gs2 cG gr1 cG gr2 cG vf cV x cK gm cK vbn cI pb cB0 vcp cB0 tl cO1 ds cM1} {
+foreach {net c} {s cR ys cQ yr cQ gs1 cG gs2 cG gr1 cG gr2 cG vf cV x cO1 gm cO1 vbn cIn pb cB0 vcp cB0 tl cO1 ds cM1} {
     set lx [r5 [expr {($tx1($c,$net) + $tx2($c,$net)) / 2.0}]]
     set ly $ty($c,$net)
     box values ${lx}um ${ly}um ${lx}um ${ly}um
     label $net c metal3
 }
 
+puts "botla_det: the switch row's centre [r5 [expr {([lindex $bb(MH_1) 2] + [lindex $bb(MDD_1) 0]) / 2.0}]], the hold caps' [r5 [expr {([lindex $bb(CH) 2] + [lindex $bb(CD) 0]) / 2.0}]]"
 select top cell
 puts "botla_det: bounding box [box values] um"
 writeall force
