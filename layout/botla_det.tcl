@@ -156,8 +156,8 @@ set rows [list \
     res    {}  cR  up   {RL 2 RCP 2 RSM} \
     mirror cM0 cM1 down [concat MBSL MP1C MP1C MP1C MP1C MP2C MP2C MP2C MP2C MP1 MP2 MP2 MP1 \
                             MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL 3 MPBC MPBC MPB MPBC MPBC 3 MOFDS] \
-    ota    cO0 cO1 down [concat MAT MAT MAT MAT 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 MAT MAT MAT MAT \
-                            3 MSWP MSWPD 3 MRSP MRSPD 3 MM MSW MSWD MAN1 MAN2 MRS MRSD MOFVF MOFTL] \
+    ota    cO0 cO1 down [concat MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 3 MSWP MSWPD 3 MRSP MRSPD \
+                            3 MAT MAT MAT MAT 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 MAT MAT MAT MAT] \
     caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB} \
     switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
@@ -175,9 +175,9 @@ array set cnets {
     cC1 {enb ys yr vgcs vgcr}
     cR  {vss sm vdd s ycp}
     cM0 {pb vcp ds en}
-    cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss s}
-    cO0 {pb vss s vdd x enb na zz zzb zb gm}
-    cO1 {vdd tl na vf vss s vdd#1 gm vss#1 x vbn}
+    cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss#1 s}
+    cO0 {vss#4 gm vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x vdd#2 pb}
+    cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn}
     cT  {vss vf}
     cH  {vss hh hb vdd}
     cV  {vhold|vdet vss vf vdd}
@@ -653,6 +653,7 @@ foreach c $chans {
             set n [entnets $e]
             set xsn [trunkxs $n]
             if {![llength $xsn]} { error "shield $c/$e has no trunk" }
+            foreach tap $taps { lassign $tap tc tn tx; if {$tc eq $c} { lappend xsn $tx } }
         } else {
             foreach n [entnets $e] {
                 set xn {}
