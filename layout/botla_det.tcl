@@ -180,7 +180,7 @@ array set cnets {
     cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn}
     cT  {vss vf}
     cH  {vss hh hb vdd}
-    cV  {vhold|vdet vss vf vdd}
+    cV  {vf vss vdd vhold|vdet}
     cK  {vss zb}
 }
 # tracks of one length across the channel, so the four gates see the same wiring
