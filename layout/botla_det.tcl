@@ -49,22 +49,22 @@ set mos {
     MR2    n 20   0.3  4  yr   gr2  vss vss
     MCS    n 80   1    8  ds   vgcs ys  vss
     MCR    n 80   1    8  s    vgcr yr  vss
-    MBS    n 7    0.5  1  vgcs ys   vss vss
-    MBR    n 7    0.5  1  vgcr yr   vss vss
-    MBSL   p 1    1    1  vgcs pb   vdd vdd
-    MBRL   p 1    1    1  vgcr pb   vdd vdd
-    MP1    p 16   1    2  dp1  ds   vdd vdd
-    MP1C   p 32   0.5  8  ds   vcp  dp1 vdd
-    MP2    p 16   1    2  dp2  ds   vdd vdd
-    MP2C   p 32   0.5  8  s    vcp  dp2 vdd
-    MPB    p 4.8  1    1  dpb  pb   vdd vdd
-    MPBC   p 16   0.5  4  s    vcp  dpb vdd
+    MBS    n 6    0.5  1  vgcs ys   vss  vss
+    MBR    n 6    0.5  1  vgcr yr   vss  vss
+    MBSL   p 5    1    1  vgcs pb   vdd  vdd
+    MBRL   p 5    1    1  vgcr pb   vdd  vdd
+    MP1    p 24   1    4  dp1  ds   vdd  vdd
+    MP1C   p 64   0.5  8  ds   vcp  dp1  vdd
+    MP2    p 24   1    4  dp2  ds   vdd  vdd
+    MP2C   p 64   0.5  8  s    vcp  dp2  vdd
+    MPB    p 24   1    3  dpb  pb   vdd  vdd
+    MPBC   p 8    0.5  2  s    vcp  dpb  vdd
     MM     n 4    2    1  s    gm   sm  vss
     MSW    n 0.7  0.13 1  s    zz   gm  vss
     MSWD   n 0.35 0.13 1  gm   zb   gm  vss
     MSWP   p 1.4  0.13 1  gm   zzb  s   s
     MSWPD  p 0.7  0.13 1  gm   zz   gm  s
-    MAT    p 80   4    8  tl   pb   vdd vdd
+    MAT    p 100  1    10 tl   pb   vdd  vdd
     MA1    p 140  0.3  14 na   s    tl  tl
     MA2    p 140  0.3  14 vf   x    tl  tl
     MAN1   n 4    1    1  na   na   vss vss
@@ -100,13 +100,13 @@ set mos {
     MOFVGCR n 0.5 0.13 1  vgcr enb  vss vss
     MOFTL  n 0.5  0.13 1  tl   enb  vss vss
     MOFDS  p 0.5  0.13 1  ds   en   vdd vdd
-    MPD    p 8    1    2  pb   pb   vdd vdd
+    MPD    p 40   1    4  pb   pb   vdd  vdd
     MNEN   n 4    0.13 1  ibdet en  pb  vss
     MPOF   p 1    0.13 1  pb   en   vdd vdd
-    MPVB   p 4    1    1  vbn  pb   vdd vdd
+    MPVB   p 20   1    2  vbn  pb   vdd  vdd
     MNVB   n 10   0.3  2  vbn  vbn  vss vss
-    MPCP   p 1    0.5  1  vcp  vcp  ycp vdd
-    MNCP   n 2.5  0.3  1  vcp  vbn  vss vss
+    MPCP   p 1.5  1    1  vcp  vcp  vdd  vdd
+    MNCP   n 8    0.3  1  vcp  vbn  vss  vss
     MOFVBN n 0.5  0.13 1  vbn  enb  vss vss
     MOFVCP p 0.5  0.13 1  vcp  en   vdd vdd
 }
@@ -114,8 +114,7 @@ set mos {
 # segments puts both ends (top or bottom of the row); one segment puts the first net at the top
 set res {
     RL    490  20 s      vss top
-    RCP   290  10 vdd    ycp top
-    RSM   8    2  sm     vss top
+    RSM   15   2  sm     vss top
     RBS1  9.5  1  gs1    vbn -
     RBS2  9.5  1  gs2    vbn -
     RBR1  9.5  1  gr1    vbn -
@@ -153,16 +152,17 @@ set rows [list \
     input  cIn cG  up   {RLP 2 RBS1 RBR1 CS1A CS2A CR1A CR2A CR2B CR1B CS2B CS1B RBR2 RBS2 2 RLN} \
     quad   cG  cQ  down [concat 24.6 DUM DUM $quad DUM DUM] \
     casc   cC0 cC1 up   [concat MOFVGCS MBS [lrepeat 8 MCS] [lrepeat 8 MCR] MBR MOFVGCR] \
-    res    {}  cR  up   {RL 2 RCP 2 RSM} \
+    res    {}  cR  up   {RL 2 RSM} \
     mirror cM0 cM1 down [concat MBSL MP1C MP1C MP1C MP1C MP2C MP2C MP2C MP2C MP1 MP2 MP2 MP1 \
-                            MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL 3 MPBC MPBC MPB MPBC MPBC 3 MOFDS] \
+                            MP1 MP2 MP2 MP1 MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL \
+                            3 MPBC MPB MPB MPB MPBC 3 MOFDS] \
     ota    cO0 cO1 down [concat MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 3 MSWP MSWPD 3 MRSP MRSPD \
-                            3 MAT MAT MAT MAT 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 MAT MAT MAT MAT] \
+                            3 [lrepeat 5 MAT] 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 [lrepeat 5 MAT]] \
     caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB} \
     switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
     logicn cL0 cL1 up   {IENN IZ1N IZ2N IZ3N IZ4N IH1N IH2N} \
-    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPVB MPCP MOFVCP MPOF} \
+    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPD MPD MPVB MPVB MPCP MOFVCP MPOF} \
     logicp cP0 cP1 down {IENP IZ1P IZ2P IZ3P IZ4P IH1P IH2P} \
 ]
 # tracks of each channel, bottom to top: a net missing here is added on top; NET#k is a shield
@@ -173,7 +173,7 @@ array set cnets {
     cQ  {vss ys vss#1 yr}
     cC0 {vss ys yr vgcs vgcr ds s}
     cC1 {enb ys yr vgcs vgcr}
-    cR  {vss sm vdd s ycp}
+    cR  {sm vss s}
     cM0 {pb vcp ds en}
     cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss#1 s}
     cO0 {vss#4 gm vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x vdd#2 pb}
@@ -188,7 +188,7 @@ array set equal {
     cG {gs1 gr1 gs2 gr2 vss#1 vss#2 vss#3 vss#4}
 }
 # Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones
-set trunkorder {hold zero en enb zz zzb zb nz hh hb ycp vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl
+set trunkorder {hold zero en enb zz zzb zb nz hh hb vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl
                 vdd s vss gm vdd ds vss x vdd vf vss sm vdd ys vss yr}
 set trunkpitch 1.0
 
