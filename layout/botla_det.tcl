@@ -165,6 +165,9 @@ set rows [list \
     bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPD MPD MPVB MPVB MPCP MOFVCP MPOF} \
     logicp cP0 cP1 down {IENP IZ1P IZ2P IZ3P IZ4P IH1P IH2P} \
 ]
+# rows whose fingers carry no Metal2 along their source and drain columns: the hold and readout
+# switches, whose columns otherwise couple vf to vhold by 3.9 fF (1.7 fF with Metal1 alone)
+set endvia {switch}
 # tracks of each channel, bottom to top: a net missing here is added on top; NET#k is a shield
 # track of NET; A|B puts A and B on one track, each over its own span
 array set cnets {
@@ -256,12 +259,15 @@ proc fmt {v} { return [string trimright [string trimright [format %.4f $v] 0] .]
 foreach {name t w l nf d g s b} $mos {
     set wf [fmt [expr {double($w) / $nf}]]
     foreach side {up down} {
-        set key $t[string map {. p} $wf]l[string map {. p} $l]$side
-        set gen [expr {$t eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
-        set gt [expr {$side eq "up" ? 0 : 1}]
-        set dtype($key) [list $gen [list w $wf l $l nf 1 m 1 guard 1 topc 1 botc 1 viagate 0 \
-            full_metal 0 gtc $gt gbc [expr {1 - $gt}] doports 1]]
-        set mkey($name,$side) $key
+        foreach ev {0 1} {
+            set key $t[string map {. p} $wf]l[string map {. p} $l]$side$ev
+            set gen [expr {$t eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+            set gt [expr {$side eq "up" ? 0 : 1}]
+            set vc [expr {$ev ? 0 : 100}]
+            set dtype($key) [list $gen [list w $wf l $l nf 1 m 1 guard 1 topc 1 botc 1 viagate 0 \
+                full_metal 0 gtc $gt gbc [expr {1 - $gt}] viasrc $vc viadrn $vc doports 1]]
+            set mkey($name,$side$ev) $key
+        }
     }
     set dev($name) [list mos $t $nf $d $g $s $b]
 }
@@ -278,8 +284,7 @@ foreach {name w l top bot} $caps {
 }
 # the quad's shorted dummy: a finger of the pair's size
 set dev(DUM) [list mos n 1 vss vss vss vss]
-set mkey(DUM,up) $mkey(MS1,up)
-set mkey(DUM,down) $mkey(MS1,down)
+foreach k {up0 up1 down0 down1} { set mkey(DUM,$k) $mkey(MS1,$k) }
 
 # one of each type in a scratch cell, for its size and terminals
 load botla_det_devs
@@ -310,7 +315,8 @@ foreach {rname cb ca side items} $rows {
                 lassign $dev($it) - t nf d g s b
                 set k [incr fingers($it)]
                 if {$it ne "DUM" && $k > $nf} { error "$it: more fingers placed than its nf $nf" }
-                lappend cells [list mos ${it}_$k $mkey($it,$side) $t $d $g $s $b]
+                set ev [expr {[lsearch -exact $endvia $rname] >= 0}]
+                lappend cells [list mos ${it}_$k $mkey($it,$side$ev) $t $d $g $s $b]
             }
             res {
                 lassign $dev($it) - key nseg a b ends
@@ -510,8 +516,20 @@ foreach {rname cb ca side cells} $rowcells {
             if {$gkey eq ""} { set gkey $k; set gstart $x }
             if {$side eq "up"} { set yc $y1 } else { set yc [expr {$y2 - [th $t]}] }
             set bb($inst) [put $inst $t $x $yc]
-            tstub $inst D $d $sdc
-            tstub $inst S $s $sdc
+            if {[dict get [lindex $dtype($t) 1] viadrn] == 0} {
+                # no Via1 or Metal2 along the columns: one Via1 at the column's end nearest the
+                # channel, and the stub from there
+                set dy [expr {[dict get [lindex $dtype($t) 1] w] / 2.0 - 0.22}]
+                if {$side eq "up"} { set dy [expr {-$dy}] }
+                foreach T {D S} n [list $d $s] {
+                    lassign $term($inst,$T) xt yt
+                    via1_at $xt [expr {$yt + $dy}]
+                    stub $n $xt [expr {$yt + $dy}] $sdc
+                }
+            } else {
+                tstub $inst D $d $sdc
+                tstub $inst S $s $sdc
+            }
             # under 0.5 um the kit's source and drain Metal1 pads are 0.06 um2 (M1.d); the narrow
             # fingers here are dummies with both on one net, so one Metal1 bridge joins them
             if {[dict get [lindex $dtype($t) 1] w] < 0.5} {
