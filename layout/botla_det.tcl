@@ -179,7 +179,7 @@ array set cnets {
     cR  {sm vss s}
     cM0 {pb vcp ds en}
     cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss#1 s}
-    cO0 {vss#4 gm vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x vdd#2 pb}
+    cO0 {vss#4 gm zb~ vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x zz~ vdd#2 pb}
     cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn}
     cT  {vss vf}
     cH  {vss hh hb vdd}
@@ -189,6 +189,12 @@ array set cnets {
 # tracks of one length across the channel, so the four gates see the same wiring
 array set equal {
     cG {gs1 gr1 gs2 gr2 vss#1 vss#2 vss#3 vss#4}
+}
+# trims (um of track, x of its joint) beside the memory gate gm and the SC stage's input x, set from the
+# extraction: the dummies MSWD and MRSD, under 0.5 um, carry a Metal1 bridge over their gate (M1.d)
+array set trim {
+    cO0,zz~ {0.65 -1.5}
+    cO0,zb~ {0.65 -1.0}
 }
 # Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones
 set trunkorder {hold zero en enb zz zzb zb nz hh hb vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl
@@ -360,6 +366,7 @@ foreach {rname cb ca side cells} $rowcells {
 }
 # a track entry's nets: NET#k is NET, A|B is A and B
 proc entnets {e} { return [split [regsub {#\d+$} $e ""] |] }
+proc special {e} { return [expr {[string match *#* $e] || [string match *~ $e]}] }
 foreach c [array names need] {
     if {![info exists cnets($c)]} { set cnets($c) {} }
     set l {}
@@ -367,7 +374,7 @@ foreach c [array names need] {
     foreach e $cnets($c) {
         set keep 0
         foreach n [entnets $e] { if {[lsearch -exact $need($c) $n] >= 0} { set keep 1 } }
-        if {[string match *#* $e]} { set keep 1 }
+        if {[special $e]} { set keep 1 }
         if {$keep} { lappend l $e; lappend have {*}[entnets $e] } else { puts "botla_det: $c/$e unused" }
     }
     foreach n $need($c) { if {[lsearch -exact $have $n] < 0} { lappend l $n; puts "botla_det: $c/$n added" } }
@@ -377,7 +384,10 @@ foreach c [array names need] {
 proc channets {c} {
     global cnets
     set l {}
-    foreach e $cnets($c) { foreach n [entnets $e] { if {[lsearch -exact $l $n] < 0} { lappend l $n } } }
+    foreach e $cnets($c) {
+        if {[string match *~ $e]} continue
+        foreach n [entnets $e] { if {[lsearch -exact $l $n] < 0} { lappend l $n } }
+    }
     return $l
 }
 
@@ -400,7 +410,7 @@ proc place_chan {c} {
     if {[lsearch -exact $placed_ch $c] >= 0} { return 0 }
     foreach e $cnets($c) {
         set ty($c,$e) [r5 $y]
-        foreach n [entnets $e] { if {![string match *#* $e]} { set ty($c,$n) [r5 $y] } }
+        foreach n [entnets $e] { if {![special $e]} { set ty($c,$n) [r5 $y] } }
         set y [expr {$y + $tp}]
     }
     set y [expr {$y - $tp}]
@@ -666,6 +676,7 @@ foreach c $chans {
     # the span of each entry: its taps, its trunks; the equal group's common span
     set span [dict create]
     foreach e $cnets($c) {
+        if {[string match *~ $e]} continue
         set xsn {}
         if {[string match *#* $e]} {
             set n [entnets $e]
@@ -694,6 +705,7 @@ foreach c $chans {
         foreach n $equal($c) { dict set span $n [concat [dict get $span $n] $lo $hi] }
     }
     foreach e $cnets($c) {
+        if {[string match *~ $e]} continue
         set yt $ty($c,$e)
         set ns [expr {[string match *#* $e] ? [list $e] : [entnets $e]}]
         set prevhi -1e9
@@ -720,6 +732,20 @@ foreach t $trunks {
     set ylo [expr {[tcl::mathfunc::min {*}$trunkpts($net,$xt)] - 0.145}]
     set yhi [expr {[tcl::mathfunc::max {*}$trunkpts($net,$xt)] + 0.145}]
     pt metal4 [expr {$xt - 0.1}] $ylo [expr {$xt + 0.1}] $yhi
+}
+
+# trims: a short track of NET beside a held node's track, joined to NET's own track by a Metal2
+# stub at its right end, so the wiring's coupling from the switch drives that rise equals that
+# from those that fall (the schematic's dummies balance only the devices' own charge)
+foreach {key val} [array get trim] {
+    lassign [split $key ,] c e
+    lassign $val len xr
+    set net [string trimright $e ~]
+    set yt $ty($c,$e)
+    # at least 0.8 um long (M3.d), the part right of the joint away from the held node's track
+    pt metal3 [expr {$xr - $len}] [expr {$yt - 0.1}] [expr {max($xr + 0.145, $xr - $len + 0.8)}] [expr {$yt + 0.1}]
+    via2_at $xr $yt
+    stub $net $xr $yt $c
 }
 
 # no two stubs of different nets on one layer closer than its space where they overlap in y
