@@ -156,14 +156,15 @@ set rows [list \
     mirror cM0 cM1 down [concat MBSL MP1C MP1C MP1C MP1C MP2C MP2C MP2C MP2C MP1 MP2 MP2 MP1 \
                             MP1 MP2 MP2 MP1 MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL \
                             3 MPBC MPB MPB MPB MPBC 3 MOFDS] \
-    ota    cO0 cO1 down [concat MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 3 MSWP MSWPD 3 MRSP MRSPD \
-                            3 [lrepeat 5 MAT] 3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 [lrepeat 5 MAT]] \
+    ota    cO0 cO1 down [concat IZ1N IZ2N IZ3N IZ4N MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 \
+                            3 MSWP MSWPD 3 MRSP MRSPD 3 IZ1P IZ2P IZ3P IZ4P [lrepeat 5 MAT] \
+                            3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 [lrepeat 5 MAT]] \
     caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB} \
     switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
-    logicn cL0 cL1 up   {IENN IZ1N IZ2N IZ3N IZ4N IH1N IH2N} \
+    logicn cL0 cL1 up   {IENN IH1N IH2N} \
     bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPD MPD MPVB MPVB MPCP MOFVCP MPOF} \
-    logicp cP0 cP1 down {IENP IZ1P IZ2P IZ3P IZ4P IH1P IH2P} \
+    logicp cP0 cP1 down {IENP IH1P IH2P} \
 ]
 # rows whose fingers carry no Metal2 along their source and drain columns: the hold and readout
 # switches, whose columns otherwise couple vf to vhold by 3.9 fF (1.7 fF with Metal1 alone)
@@ -180,7 +181,7 @@ array set cnets {
     cM0 {pb vcp ds en}
     cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss#1 s}
     cO0 {vss#4 gm zb~ vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x zz~ vdd#2 pb}
-    cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn}
+    cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn zb nz zz zzb}
     cT  {vss vf}
     cH  {vss hh hb vdd}
     cV  {vf vss vdd vhold|vdet}
@@ -193,12 +194,14 @@ array set equal {
 # trims (um of track, x of its joint) beside the memory gate gm and the SC stage's input x, set from the
 # extraction: the dummies MSWD and MRSD, under 0.5 um, carry a Metal1 bridge over their gate (M1.d)
 array set trim {
-    cO0,zz~ {0.65 -1.5}
-    cO0,zb~ {0.65 -1.0}
+    cO0,zz~ {1.77 -1.5}
+    cO0,zb~ {1.13 -1.0}
 }
-# Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones
-set trunkorder {hold zero en enb zz zzb zb nz hh hb vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl
-                vdd s vss gm vdd ds vss x vdd vf vss sm vdd ys vss yr}
+# Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones, the
+# switch drives nearest the rows (their tracks shortest: every fF slows the minimum-size logic
+# and skews zz against zzb, which the memory's and the SC stage's dummies rely on)
+set trunkorder {hold en enb hh hb vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl vdd s vss gm vdd ds vss x
+                vdd vf vss sm vdd ys vss yr vdd zero vss zb vdd zz vss zzb}
 set trunkpitch 1.0
 
 # ---------------------------------------------------------------- geometry (um)
@@ -762,7 +765,7 @@ foreach a $stubs {
 
 # ---------------------------------------------------------------- ports, on Metal3 tracks
 set pn 0
-foreach {net c} {inp_sw cIn inn_sw cIn en cL1 zero cL1 hold cL1 vdet cV vhold cV ibdet cB0 vdd cV vss cV} {
+foreach {net c} {inp_sw cIn inn_sw cIn en cL1 zero cO0 hold cL1 vdet cV vhold cV ibdet cB0 vdd cV vss cV} {
     incr pn
     set lx [r5 [expr {($tx1($c,$net) + $tx2($c,$net)) / 2.0}]]
     set ly $ty($c,$net)
