@@ -57,7 +57,7 @@ set mos {
     MP1C   p 64   0.5  8  ds   vcp  dp1  vdd
     MP2    p 24   1    4  dp2  ds   vdd  vdd
     MP2C   p 64   0.5  8  s    vcp  dp2  vdd
-    MPB    p 24   1    3  dpb  pb   vdd  vdd
+    MPB    p 24   1    3  dpb  pbd  vdd  vdd
     MPBC   p 8    0.5  2  s    vcp  dpb  vdd
     MM     n 4    2    1  s    gm   sm  vss
     MSW    n 0.7  0.13 1  s    zz   gm  vss
@@ -69,10 +69,10 @@ set mos {
     MA2    p 140  0.3  14 vf   x    tl  tl
     MAN1   n 4    1    1  na   na   vss vss
     MAN2   n 4    1    1  vf   na   vss vss
-    MRS    n 0.5  0.13 1  vf   zz   x   vss
-    MRSD   n 0.25 0.13 1  x    zb   x   vss
-    MRSP   p 1    0.13 1  x    zzb  vf  vf
-    MRSPD  p 0.5  0.13 1  x    zz   x   vf
+    MRS    n 2    0.13 1  vf   zz   x   vss
+    MRSD   n 1    0.13 1  x    zb   x   vss
+    MRSP   p 4    0.13 1  x    zzb  vf  vf
+    MRSPD  p 2    0.13 1  x    zz   x   vf
     MH     n 4    0.13 1  vf   hb   vhold vss
     MHD    n 2    0.13 1  vhold hh  vhold vss
     MHP    p 8    0.13 1  vhold hh  vf  vdd
@@ -109,12 +109,16 @@ set mos {
     MNCP   n 8    0.3  1  vcp  vbn  vss  vss
     MOFVBN n 0.5  0.13 1  vbn  enb  vss vss
     MOFVCP p 0.5  0.13 1  vcp  en   vdd vdd
+    MPBD   p 12   1    2  pbd  pbd  vdd  vdd
+    MNBD   n 2    0.13 1  pbd  en   ybd  vss
+    MPBOF  p 1    0.13 1  pbd  en   vdd  vdd
 }
 # rppd, w 0.5: name L(total) segments first net second net, and where an even number of
 # segments puts both ends (top or bottom of the row); one segment puts the first net at the top
 set res {
     RL    490  20 s      vss top
     RSM   15   2  sm     vss top
+    RBD   185  10 ybd    vss top
     RBS1  9.5  1  gs1    vbn -
     RBS2  9.5  1  gs2    vbn -
     RBR1  9.5  1  gr1    vbn -
@@ -140,6 +144,7 @@ set caps {
     CK   2.5  2.5  vhold zb
     CKD  2.5  2.5  vdet  vss
     CVB  18   18   vbn   vss
+    CBD  10   10   pbd   vdd
 }
 
 # ---------------------------------------------------------------- FLOOR PLAN
@@ -152,18 +157,19 @@ set rows [list \
     input  cIn cG  up   {RLP 2 RBS1 RBR1 CS1A CS2A CR1A CR2A CR2B CR1B CS2B CS1B RBR2 RBS2 2 RLN} \
     quad   cG  cQ  down [concat 24.6 DUM DUM $quad DUM DUM] \
     casc   cC0 cC1 up   [concat MOFVGCS MBS [lrepeat 8 MCS] [lrepeat 8 MCR] MBR MOFVGCR] \
-    res    {}  cR  up   {RL 2 RSM} \
+    res    {}  cR  up   {RL 2 RSM 2 RBD} \
     mirror cM0 cM1 down [concat MBSL MP1C MP1C MP1C MP1C MP2C MP2C MP2C MP2C MP1 MP2 MP2 MP1 \
                             MP1 MP2 MP2 MP1 MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL \
                             3 MPBC MPB MPB MPB MPBC 3 MOFDS] \
     ota    cO0 cO1 down [concat IZ1N IZ2N IZ3N IZ4N MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 \
                             3 MSWP MSWPD 3 MRSP MRSPD 3 IZ1P IZ2P IZ3P IZ4P [lrepeat 5 MAT] \
                             3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 [lrepeat 5 MAT]] \
-    caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB} \
+    caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB 2 CBD} \
     switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
     logicn cL0 cL1 up   {IENN IH1N IH2N} \
-    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN 3 MPD MPD MPD MPD MPVB MPVB MPCP MOFVCP MPOF} \
+    bias   cB0 cB1 up   {MNEN MNVB MNVB MNCP MOFVBN MNBD 3 MPD MPD MPD MPD MPVB MPVB MPCP MOFVCP MPOF \
+                         MPBD MPBD MPBOF} \
     logicp cP0 cP1 down {IENP IH1P IH2P} \
 ]
 # rows whose fingers carry no Metal2 along their source and drain columns: the hold and readout
@@ -180,8 +186,8 @@ array set cnets {
     cR  {sm vss s}
     cM0 {pb vcp ds en}
     cM1 {vgcs vgcr dp1 dp2 dpb vdd ds vss#1 s}
-    cO0 {vss#4 gm zb~ vdd#4 zb zz zzb enb vss#1 na vdd#1 s vss#2 x zz~ vdd#2 pb}
-    cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn zb nz zz zzb}
+    cO0 {vss#4 gm zb~ vdd#4 zb vss#6 zz vdd#6 zzb enb vss#1 na vdd#1 s vss#2 x zz~ vdd#2 pb}
+    cO1 {vss gm vdd sm vss#1 x vdd#1 vf vss#2 tl vdd#2 na vss#3 s vdd#3 vbn pbd vss#4 zb vdd#4 nz zz vss#5 zzb vdd#5}
     cT  {vss vf}
     cH  {vss hh hb vdd}
     cV  {vf vss vdd vhold|vdet}
@@ -194,13 +200,13 @@ array set equal {
 # trims (um of track, x of its joint) beside the memory gate gm and the SC stage's input x, set from the
 # extraction: the dummies MSWD and MRSD, under 0.5 um, carry a Metal1 bridge over their gate (M1.d)
 array set trim {
-    cO0,zz~ {1.77 -1.5}
-    cO0,zb~ {1.13 -1.0}
+    cO0,zz~ {0.66 -1.5}
+    cO0,zb~ {1.25 -1.0}
 }
 # Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones, the
 # switch drives nearest the rows (their tracks shortest: every fF slows the minimum-size logic
 # and skews zz against zzb, which the memory's and the SC stage's dummies rely on)
-set trunkorder {hold en enb hh hb vcp dp1 dp2 dpb pb vbn vgcs vgcr na tl vdd s vss gm vdd ds vss x
+set trunkorder {hold en enb hh hb vcp dp1 dp2 dpb pb pbd ybd vbn vgcs vgcr na tl vdd s vss gm vdd ds vss x
                 vdd vf vss sm vdd ys vss yr vdd zero vss zb vdd zz vss zzb}
 set trunkpitch 1.0
 
@@ -743,6 +749,7 @@ foreach t $trunks {
 foreach {key val} [array get trim] {
     lassign [split $key ,] c e
     lassign $val len xr
+    if {$len <= 0} continue
     set net [string trimright $e ~]
     set yt $ty($c,$e)
     # at least 0.8 um long (M3.d), the part right of the joint away from the held node's track
