@@ -173,13 +173,14 @@ set rows [list \
     logicp cP0 cP1 down {IENP IH1P IH2P} \
 ]
 # rows whose fingers carry no Metal2 along their source and drain columns: the hold and readout
-# switches, whose columns otherwise couple vf to vhold by 3.9 fF (1.7 fF with Metal1 alone)
-set endvia {switch}
+# switches, whose columns otherwise couple vf to vhold by 3.9 fF (1.7 fF with Metal1 alone), the
+# OTA row (reset switch, input pair: vf to x and tl) and the mirror (s)
+set endvia {switch ota mirror}
 # tracks of each channel, bottom to top: a net missing here is added on top; NET#k is a shield
 # track of NET; A|B puts A and B on one track, each over its own span
 array set cnets {
     cIn {vss inp_sw vss#1 inn_sw vbn}
-    cG  {vss gs1 vss#1 gr1 vss#2 gs2 vss#3 gr2 vss#4}
+    cG  {vss gs1 gr1 gs2 gr2}
     cQ  {vss ys vss#1 yr}
     cC0 {vss ys yr vgcs vgcr ds s}
     cC1 {enb ys yr vgcs vgcr}
@@ -195,13 +196,21 @@ array set cnets {
 }
 # tracks of one length across the channel, so the four gates see the same wiring
 array set equal {
-    cG {gs1 gr1 gs2 gr2 vss#1 vss#2 vss#3 vss#4}
+    cG {gs1 gr1 gs2 gr2}
+}
+# the gate channel's tracks 1.5 um apart and unshielded: a shielded track costs 0.4 fF/um to
+# vss, 23 fF a gate over the cap row, which took a third of the reading (attenuation squared);
+# the OTA row's channels 0.8 um, so the minimum-size zero logic drives less wire
+array set cpitch {
+    cG 1.5
+    cO0 0.8
+    cO1 0.8
 }
 # trims (um of track, x of its joint) beside the memory gate gm and the SC stage's input x, set from the
 # extraction: the dummies MSWD and MRSD, under 0.5 um, carry a Metal1 bridge over their gate (M1.d)
 array set trim {
-    cO0,zz~ {0.66 -1.5}
-    cO0,zb~ {1.25 -1.0}
+    cO0,zz~ {1.98 -1.5}
+    cO0,zb~ {4.95 -1.0}
 }
 # Metal4 trunks left of the rows, left to right; the sensitive nodes between quiet ones, the
 # switch drives nearest the rows (their tracks shortest: every fF slows the minimum-size logic
@@ -278,7 +287,8 @@ foreach {name t w l nf d g s b} $mos {
             set key $t[string map {. p} $wf]l[string map {. p} $l]$side$ev
             set gen [expr {$t eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
             set gt [expr {$side eq "up" ? 0 : 1}]
-            set vc [expr {$ev ? 0 : 100}]
+            # fingers under 1 um keep the kit's vias: their columns are too short for one at the end
+            set vc [expr {$ev && $wf >= 1.0 ? 0 : 100}]
             set dtype($key) [list $gen [list w $wf l $l nf 1 m 1 guard 1 topc 1 botc 1 viagate 0 \
                 full_metal 0 gtc $gt gbc [expr {1 - $gt}] viasrc $vc viadrn $vc doports 1]]
             set mkey($name,$side$ev) $key
@@ -415,14 +425,15 @@ set y 0.0
 array set ty {}
 set placed_ch {}
 proc place_chan {c} {
-    global y cnets tp ty placed_ch cgap
+    global y cnets tp ty placed_ch cgap cpitch
     if {[lsearch -exact $placed_ch $c] >= 0} { return 0 }
+    set p [expr {[info exists cpitch($c)] ? $cpitch($c) : $tp}]
     foreach e $cnets($c) {
         set ty($c,$e) [r5 $y]
         foreach n [entnets $e] { if {![special $e]} { set ty($c,$n) [r5 $y] } }
-        set y [expr {$y + $tp}]
+        set y [expr {$y + $p}]
     }
-    set y [expr {$y - $tp}]
+    set y [expr {$y - $p}]
     lappend placed_ch $c
     return 1
 }
