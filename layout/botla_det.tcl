@@ -64,23 +64,23 @@ set mos {
     MSWD   n 0.35 0.13 1  gm   zb   gm  vss
     MSWP   p 1.4  0.13 1  gm   zzb  s   s
     MSWPD  p 0.7  0.13 1  gm   zz   gm  s
-    MAT    p 100  1    10 tl   pb   vdd  vdd
-    MA1    p 140  0.3  14 na   s    tl  tl
-    MA2    p 140  0.3  14 vf   x    tl  tl
-    MAN1   n 4    1    1  na   na   vss vss
-    MAN2   n 4    1    1  vf   na   vss vss
+    MAT    p 150   1    15 tl   pb   vdd  vdd
+    MA1    p 210   0.3  21 na   s    tl  tl
+    MA2    p 210   0.3  21 vf   x    tl  tl
+    MAN1   n 6       1    1   na   na   vss vss
+    MAN2   n 6       1    1   vf   na   vss vss
     MRS    n 2    0.13 1  vf   zz   x   vss
     MRSD   n 1    0.13 1  x    zb   x   vss
     MRSP   p 4    0.13 1  x    zzb  vf  vf
     MRSPD  p 2    0.13 1  x    zz   x   vf
-    MH     n 4    0.13 1  vf   hb   vhold vss
-    MHD    n 2    0.13 1  vhold hh  vhold vss
-    MHP    p 8    0.13 1  vhold hh  vf  vdd
-    MHPD   p 4    0.13 1  vhold hb  vhold vdd
-    MDD    n 4    0.13 1  vdet vdd  vf  vss
-    MDDD   n 2    0.13 1  vdet hh   vdet vss
-    MDDP   p 8    0.13 1  vf   vss  vdet vdd
-    MDDPD  p 4    0.13 1  vdet hb   vdet vdd
+    MH     n 8       0.13 1   vf   hb   vhold vss
+    MHD    n 4       0.13 1   vhold hh  vhold vss
+    MHP    p 16      0.13 1   vhold hh  vf  vdd
+    MHPD   p 8       0.13 1   vhold hb  vhold vdd
+    MDD    n 8       0.13 1   vdet vdd  vf  vss
+    MDDD   n 4       0.13 1   vdet hh   vdet vss
+    MDDP   p 16      0.13 1   vf   vss  vdet vdd
+    MDDPD  p 8       0.13 1   vdet hb   vdet vdd
     IENP   p 1    0.13 1  enb  en   vdd vdd
     IENN   n 0.5  0.13 1  enb  en   vss vss
     IZ1P   p 1    0.13 1  zb   zero vdd vdd
@@ -137,7 +137,7 @@ set caps {
     CR2A 5.1  5.1  gr2   inp_sw
     CR2B 5.1  5.1  gr2   inn_sw
     CM   20   20   gm    vss
-    C1   13   13   x     vss
+    C1   11   11   x     vss
     C2   5.1  5.1  x     vf
     CH   12.9 12.9 vhold vss
     CD   12.9 12.9 vdet  vss
@@ -152,6 +152,11 @@ set caps {
 # that side, sources and drains into the other), and its items left to right: a device name (its
 # next finger; a resistor all its segments; a MIM), DUM (a shorted NMOS dummy of the quad's finger)
 # or a gap in um.
+# the OTA's input pair, 21 fingers a side: a half of A B B A groups, the other half its mirror with
+# the sides exchanged (centroids 1/21 of a finger apart)
+set half [concat [lrepeat 5 MA1 MA2 MA2 MA1] MA1]
+set pair $half
+foreach f [lreverse $half] { lappend pair [expr {$f eq "MA1" ? "MA2" : "MA1"}] }
 set quad {MS1 MS2 MR1 MR2 MR2 MR1 MS2 MS1 MS1 MS2 MR1 MR2 MR2 MR1 MS2 MS1}
 set rows [list \
     input  cIn cG  up   {RLP 2 RBS1 RBR1 CS1A CS2A CR1A CR2A CR2B CR1B CS2B CS1B RBR2 RBS2 2 RLN} \
@@ -162,8 +167,8 @@ set rows [list \
                             MP1 MP2 MP2 MP1 MP2C MP2C MP2C MP2C MP1C MP1C MP1C MP1C MBRL \
                             3 MPBC MPB MPB MPB MPBC 3 MOFDS] \
     ota    cO0 cO1 down [concat IZ1N IZ2N IZ3N IZ4N MM MSW MSWD MRS MRSD MOFVF MOFTL MAN1 MAN2 \
-                            3 MSWP MSWPD 3 MRSP MRSPD 3 IZ1P IZ2P IZ3P IZ4P [lrepeat 5 MAT] \
-                            3 [lrepeat 7 MA1 MA2 MA2 MA1] 3 [lrepeat 5 MAT]] \
+                            3 MSWP MSWPD 3 MRSP MRSPD 3 IZ1P IZ2P IZ3P IZ4P [lrepeat 8 MAT] \
+                            3 $pair 3 [lrepeat 7 MAT]] \
     caps   cO1 cT  down {CM 2 C1 2 C2 2 CVB 2 CBD} \
     switch cH  cV  down {10.78 MHPD MHP 3 MHD MH MDD MDDD 3 MDDP MDDPD} \
     hold   cV  cK  down {CK 2 CH 2 CD 2 CKD} \
