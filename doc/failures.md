@@ -764,3 +764,79 @@ the chosen design through `signoff sim` at every corner.
   0.01 dB, S11 -10.76 / -10.09 / -8.02 / -11.02 against -10.07 / -9.47 / -7.37 / -10.49 dB (it
   costs 0.5 to 0.7 dB of S11), mu 1.71 / 1.62 / 1.62 / 1.81 against 1.62 / 1.54 / 1.53 / 1.71.
   Every row keeps its margin with it; the layout is left as it is.
+
+## The drawn detector (layout/botla_det.tcl)
+
+Each entry: symptom, cause, fix, with the run that showed it. Capacitances are from signoff's
+extraction of the layout (`signoff extract signoff/botla_det.toml`, capacitance only); chain
+figures are from `signoff sim signoff/botla.toml BENCH --corner tt` with the drawn detector, the
+detector alone from a scratch copy of benches/det_alone.sp on the merged extraction.
+
+### 1. DRC on the first drawing
+- EXTB.b (14): a resistor chain's last segment sat 0.6 um from the next item, the device gap,
+  not the 1.5 um that EXTBlock needs. Fix: 1.5 um after every resistor chain.
+- TM1.a (4): at the 2.5 um MIMs (CK, CKD) a 2 um TopMetal1 strap set 0.6 um off the centre left a
+  0.65 um sliver beside the top-plate contact. Fix: straps centred and no wider than the contact.
+- M1.b (2), M1.d (4): on the 0.25 and 0.35 um dummies (MRSD, MSWD) the widened gate pad sat
+  0.16 um from the source and drain Metal1, and the kit cell's source and drain pads are 0.06 um2.
+  Fix: a 0.6 x 0.16 um gate pad, and one Metal1 bridge joining source and drain (both on one net).
+- M1.b (16) after the end vias of entry 4: a Via1 pad 0.15 um from the column's end reached
+  0.115 um from the gate contact. Fix: the via 0.22 um inside the column's end; fingers under
+  1 um keep the kit's vias.
+
+### 2. The four gates saw unequal wiring (DR5)
+- Symptom: gs1, gs2, gr1, gr2 carried 22.9, 20.4, 19.5 and 15.3 fF of wiring, with 6.1 fF gs1-gr1,
+  6.2 fF gs2-gr2 and 5.4 fF gr1-gs2 (first drawing, 4966acb).
+- Cause: the four gate tracks ran side by side 0.3 um apart across the 55 um cap row, each over
+  its own span (CS1A to CS1B, CS2A to CS2B, and so on).
+- Attempt 1: vss shields between them and one common span: 26.8 to 28.4 fF each, 23.3 to 23.6 fF
+  of it to vss. The reading of the detector alone fell to 68% of the schematic's (12.4 against
+  23.3 mV, 10 mV differential tone at tt): the shields cost 0.4 fF/um, and the gates' attenuation
+  enters squared.
+- Fix: the same common span, unshielded, the tracks 1.5 um apart: 14.7 / 15.0 / 15.0 / 13.1 fF,
+  the largest gate-to-gate term 3.4 fF (gr1-gs2, most of it between neighbouring quad fingers).
+  The gates' tone is 89% of the schematic's (6.13 against 6.89 mV peak to peak on gs1).
+
+### 3. The chain's readings railed with the first drawing
+- Symptom: det_read at tt read -423.5 mV for the reference (vdet at the bottom rail), selftest at
+  tt gave pass_flag 0 with read_ref_mv -419 (52b4e23).
+- Cause: the memory gate gm's track ran 120 um beside zb's in the OTA row's gate channel, 21.9 fF;
+  zero's fall kicked gm by tens of mV. The summing node carried 208 fF of wiring, most of it from
+  Metal4 trunks 0.6 um apart (s-ds 29.4 fF, s-gm 28.6 fF).
+- Fix: the memory and reset switches at the OTA row's near end, shield tracks between the OTA
+  row's signal tracks, trunks 1 um apart with vss or vdd between sensitive ones: gm-zb 0.22 fF,
+  s-ds 6.3 fF.
+
+### 4. The held reference followed vf through the kit's MOS cells (hold_step)
+- Symptom: selftest at tt hold_step_mv 2.34 (c6c7bc6, schematic 0.21 in README), with vf-vhold
+  4.9 fF extracted; moving the tracks changed it by 0.2 fF.
+- Cause: the kit's cell draws Metal1 and Metal2 over the whole source and drain columns, 0.25 um
+  apart at L = 0.13 um. MH (4u) and MHP (8u) alone, extracted bare, couple their columns by
+  3.9 fF (1.7 fF with Metal1 alone). vf moves by the inject reading (about 220 mV at tt), so vhold
+  moves by 4.9 / 270 of it.
+- Fix: the switch row with no Via1 or Metal2 along its columns (viasrc, viadrn 0), one Via1 at
+  each column's end and the stub from there, vhold and vdet on the channel's top track under
+  their caps: vf-vhold 2.75 fF, hold_step 1.66 mV at tt (e6e34d2), 1.16 mV (d02c45b).
+
+### 5. A reading offset after the zero phase (no-tone check)
+- Symptom: det_read at tt (e6e34d2): pre_notone_mv +0.06 and cmp_pre_notone 1, a false presence
+  (schematic -6.01); selftest gain_error_db 1.48 (0.32 in README). The detector alone read
+  -7.75 mV with no tone (schematic -1.07).
+- Cause, in two parts. First, the wiring's coupling from the switch drives onto the held nodes
+  did not cancel: on x, rising drives (zb, zzb) less falling (zz) +0.127 fF, on gm -0.043 fF; the
+  Metal1 bridges of entry 1 added 0.116 and 0.077 fF (extracted with and without them). Second,
+  the zero logic sat at the top of the cell, and zz, zzb and zb carried 65, 48 and 64 fF of wire
+  (15.6 fF of it zz to zzb, a Miller load), so the reset switch's NMOS and PMOS opened 2 to 3 ns
+  apart while vf moved, and the half-size dummies no longer matched the charge each side took.
+- Fix: trim tracks (zz beside x, zb beside gm, lengths set from the extraction) leave under
+  0.01 fF net on either; the zero logic in the OTA row beside the switches, its trunks nearest the
+  rows, zz, zzb and zb on shielded tracks, the OTA row's channels at 0.8 um: zz 45, zzb 29 fF.
+  The detector alone with no tone: -7.75, -4.2, -2.1 mV before the merge of the 4x reset switch
+  (schematic -1.1), -4.5 mV after it (schematic -2.3).
+
+### 6. Run time of the chain with the drawn detector
+- Symptom: selftest's run_s 446 to 587 s at tt against 338 to 366 s for the schematic detector
+  (README), the detector alone 45 s against 24 s.
+- Cause: the extraction's 680 coupling capacitors (the merged detector; the LNA and the bias have
+  70 each) and the per-segment resistors.
+- Not mended: listed on signoff/pending (R8's 6 minute budget for one whole-chain run).
