@@ -184,7 +184,7 @@ set endvia {switch ota mirror}
 # tracks of each channel, bottom to top: a net missing here is added on top; NET#k is a shield
 # track of NET; A|B puts A and B on one track, each over its own span
 array set cnets {
-    cIn {vbn inp_sw vss inn_sw}
+    cIn {inp_sw inn_sw vbn}
     cG  {vss gs1 gr1 gs2 gr2}
     cQ  {vss ys vss#1 yr}
     cC0 {vss ys yr vgcs vgcr ds s}
@@ -202,7 +202,6 @@ array set cnets {
 # tracks of one length across the channel, so the four gates see the same wiring
 array set equal {
     cG {gs1 gr1 gs2 gr2}
-    cIn {inp_sw inn_sw}
 }
 # the gate channel's tracks 1.5 um apart and unshielded: a shielded track costs 0.4 fF/um to
 # vss, 23 fF a gate over the cap row, which took a third of the reading (attenuation squared);
@@ -210,7 +209,7 @@ array set equal {
 # channel 1.5 um, since each fF on inp_sw or inn_sw moves the injection ratio by about 0.0025
 array set cpitch {
     cG 1.5
-    cIn 1.5
+    cIn 3.0
     cO0 0.8
     cO1 0.8
 }
