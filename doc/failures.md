@@ -834,9 +834,38 @@ detector alone from a scratch copy of benches/det_alone.sp on the merged extract
   The detector alone with no tone: -7.75, -4.2, -2.1 mV before the merge of the 4x reset switch
   (schematic -1.1), -4.5 mV after it (schematic -2.3).
 
-### 6. Run time of the chain with the drawn detector
-- Symptom: selftest's run_s 446 to 587 s at tt against 338 to 366 s for the schematic detector
-  (README), the detector alone 45 s against 24 s.
-- Cause: the extraction's 680 coupling capacitors (the merged detector; the LNA and the bias have
+### 6. The inject reading fell short of the reference (gain_error_db)
+- Symptom: selftest at tt gain_error_db 1.45 (inferred 23.43 dB against 24.88 dB of RF gain) with
+  hold_step 0.42 mV (5cab227); det_read read the +0.75 dB inject as 1.02 times the reference
+  (schematic 1.18).
+- Cause: inp_sw and inn_sw carried 30.9 and 22.9 fF of wiring, most of it their shielded tracks
+  across the 100 um input row (and inn_sw beside vbn, 7.3 fF). The tap's total is 5 C1 with the
+  detector's input in it, so the inject path lost about a fifth, unequally on the two sides,
+  while the reference path, driven through the reference switch, did not.
+- Fix: the inputs' tracks 1.5 um apart over one common span, vss between them: 15.7 and 14.1 fF;
+  selftest at tt gain_error_db 1.23, hold_step 0.45 mV (881e564; schematic detector 0.13 dB,
+  0.42 mV). Then 3 um apart without shields: 15.6 and 12.5 fF. The rest is entry 7.
+
+### 7. The injection ratio and the reading with the drawn detector (open)
+- Symptom: injsw_ratio 5.163 / 5.188 / 5.136 / 5.226 at tt / ss_hot / ss_cold / ff_cold with the
+  drawn detector (schematic detector 4.972 at tt), against 4.9 to 5.1. The reading of a 10 mV
+  differential tone at the inputs (det_alone, `signoff run signoff/botla_det.toml`, final
+  layout): 11.63 / 19.48 / 16.94 / 11.32 mV against 15 mV; the schematic reads 15.64 / 13.98 /
+  30.77 / 15.04 mV (`signoff sim signoff/botla_det.toml det_alone --schematic`).
+- Cause: the inputs carry 15.6 and 12.5 fF of wiring on the injection taps (resistor heads and
+  jumpers of RLP and RLN, the MIMs' bottom plates, the tracks); the taps hold 5 C1 with the
+  detector's input in them, so the inject path loses about 4%. Tracks 3 um apart without shields
+  changed the inputs' wiring by under 1 fF: most of it is in the devices. The gates' wiring (13 to
+  15 fF each, a fifth more load beside the 78 fF of coupling) takes about a fifth of the reading
+  at both paths alike.
+- Not mended: botla_injsw's C2 has to give up the detector's added input capacitance, and the
+  reading needs its margin back in the schematic (at ss_hot it misses before layout); both rows
+  are on signoff/pending.
+
+### 8. Run time of the chain with the drawn detector
+- Symptom: selftest's run_s 446 to 587 s at tt over the drawn layouts against 326 s with the
+  schematic detector (the same commit, scratch configuration without the detector's layout
+  key), the detector alone 45 s against 24 s.
+- Cause: the extraction's 770 coupling capacitors (the merged detector; the LNA and the bias have
   70 each) and the per-segment resistors.
 - Not mended: listed on signoff/pending (R8's 6 minute budget for one whole-chain run).
