@@ -9,23 +9,23 @@
 # rows. A row lies between two channels of Metal3 tracks, one track a net; every terminal is a
 # straight Metal2 stub (Metal4 for a MIM) onto its net's track in the channel above or below, and a
 # net on tracks in several channels has one Metal4 trunk left of the rows. Rows, bottom to top:
-#   res     RL, RCP and RSM, each in series segments of equal length, both ends up
-#   casc    the regulated cascodes MCS | MCR mirrored about the centre, boosters outside them;
-#           the memory MM and its switches beside them
+#   input   the eight coupling caps CS*, CR* as one row of unit cap_cmim, top plates up into the
+#           gate channel (so gs1 gs2 gr1 gr2 never leave it, over one common span), RBS*/RBR*
+#           mirrored at its ends, RLP and RLN beyond them
 #   quad    MS1 MS2 MR1 MR2 in four fingers each, A B C D D C B A A B C D D C B A, two shorted
-#           dummies at each end; gates up into the gate channel
-#   input   the eight coupling caps CS*, CR* as one row of unit cap_cmim (top plates down into the
-#           same gate channel, so gs1 gs2 gr1 gr2 never leave it), RBS*/RBR* mirrored at its ends,
-#           RLP and RLN beyond them
-#   logicn, logicp, bias   local logic, the bias devices and the off-state clamps
-#   mirror  MP1C MP2C MP1 MP2 MP2 MP1 MP2C MP1C (mirrored), booster loads outside, MPB/MPBC beside
-#   ota     MAT split about the input pair, MA1/MA2 interleaved A B B A in a well of their own (tl);
-#           the memory and reset PMOS switches in wells on s and vf
+#           dummies at each end; gates down into the gate channel
+#   casc    the regulated cascodes MCS | MCR mirrored about the centre, boosters outside them
+#   res     RL, RSM and RBD, each in series segments of equal length, both ends up
+#   mirror  MP1C MP2C, MP1 MP2 interleaved, MP2C MP1C (mirrored), booster loads outside, MPB/MPBC
+#   ota     the zero logic, the memory MM and the memory and reset switches with their dummies at
+#           the near end; MAT split about the input pair, MA1/MA2 interleaved in a well of their
+#           own (tl); the PMOS switches in wells on s and vf
+#   caps    CM, C1, C2, CVB, CBD
 #   switch  the hold and readout switches as a mirror pair about the row's centre: MHPD MHP |
-#           MHD MH | MDD MDDD | MDDP MDDPD, gates (hb, hh) down, vhold and vdet up into a channel
-#           that holds only vss vdet vf vhold vdd, so no drive line runs beside the held node
-#   hold    CK CH | CD CKD above that channel, mirrored
-#   caps    CM, C1, C2, CVB
+#           MHD MH | MDD MDDD | MDDP MDDPD, gates (hb, hh) down, vhold and vdet up onto one track,
+#           each over its own half, in a channel that holds only vf vss vdd beside them
+#   hold    CK CH | CD CKD above that channel, mirrored about the same centre
+#   logicn, bias, logicp   the enable and hold logic, the bias devices and the off-state clamps
 # MIM bottom plates face the driven side (inp_sw, inn_sw, vf, zb, vss). LVS merges the parallel
 # fingers and the series segments and drops the shorted dummies.
 
