@@ -762,6 +762,16 @@ the chosen design through `signoff sim` at every corner.
   (ss_cold_hv) to 5.034 (ss_hot_bcs), 4.947 to 5.022 at CI's corners (extracted injection
   switch; detector and comparator still schematics).
 
+### 3. The drawn detector's inputs raised it again
+- Symptom: with botla_det drawn as well, injsw_ratio read 4.992 to 5.094 over CI's corners and
+  the crossings (unit 4.92 um; 5.094 at ss_hot_bcs and ff_hot_lv).
+- Cause: the detector's input wiring, 15.6 fF at inp_sw and 12.5 fF at inn_sw, sits in the taps.
+- Fix: the unit cap 5.02 um: 4.945 (ss_hot) to 5.042 (ss_hot_bcs); tt 4.988, ss_cold 4.952,
+  ff_cold 5.037, ss_cold_hv 4.950, ff_hot_lv 5.041, ff_cold_wcs 4.952 (extracted injection switch
+  and detector, comparator schematic). The block's own row (injsw_alone) stands the detector's
+  input in as 115 fF and 8.9 kohm a side, the load with which it gives the chain's 4.99 at tt:
+  the drawn inputs are not alike (133 and 127 fF), and the chain reads its ratio at the gates.
+
 ## The receive match at the crossings (R12) and the cascode node's coupling (R14)
 
 ### 1. S11 and NF missed at ss, 1.08 V, 125 C with bcs passives
