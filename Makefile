@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 # CELL.mag, its device cells and CELL.gds there), then EXTBlock, which Magic leaves out of the kit's
 # poly resistors, is added to the GDS. `make layout` builds every block whose script exists.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := botla_lna botla_bias
+LAYOUT_CELLS := botla_lna botla_bias botla_comp
 LAYOUTS := $(foreach c,$(LAYOUT_CELLS),$(if $(wildcard layout/$(c).tcl),build/layout/$(c).gds))
 layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl layout/add_extblock.py

@@ -22,14 +22,14 @@ comp_offset: input-referred offset, kickback and held-input step of the gain-tes
 * comp_error_mv: offset_mv + kick_diff_mv + hold_step_mv + 3 sigma of the mismatch offset, the
 *   sigma by hand from the kit's Pelgrom coefficients (sigma Vt = A / sqrt(W L); A = 3.9 mV um
 *   NMOS, 2.2 mV um PMOS), each pair's sigma times sqrt(2), referred to the input:
-*     followers MFP/MFN 400u x 2u:            2.2 / 28.3 x 1.414          = 0.110 mV
+*     followers MFP/MFN 400u x 1u:            2.2 / 20.0 x 1.414          = 0.156 mV
 *     first pair MA1/MA2 800u x 1u:           3.9 / 28.3 x 1.414          = 0.195 mV
-*     follower sources MFTP/MFTN 32u x 4u:    2.2 / 11.3 = 0.194 mV x gm/I (10/V) x n Ut (35 mV)
+*     follower sources MFTP/MFTN 32u x 4u:    2.2 / 11.3 = 0.194 mV x gm/I (10/V; 7.8/V at tt) x n Ut (35 mV)
 *                                             x 1.414                     = 0.096 mV
-*     second pair MB1/MB2 40u x 1u, over the first stage's gain of 6: 0.62 x 1.414 / 6 = 0.145 mV
+*     second pair MB1/MB2 80u x 1u, over the first stage's gain of 6: 0.44 x 1.414 / 6 = 0.103 mV
 *     first-stage loads RA1/RA2: their mismatch (rppd, 1 x 77 um) as a fraction of n Ut;
 *                                not reckoned here: the fixed-seed samples (signoff --samples) hold it
-*   sigma = sqrt(0.110^2 + 0.195^2 + 0.096^2 + 0.145^2) = 0.283 mV, 3 sigma = 0.85 mV.
+*   sigma = sqrt(0.156^2 + 0.195^2 + 0.096^2 + 0.103^2) = 0.287 mV, 3 sigma = 0.86 mV.
 
 .param vcm=0.40 tcy=31.25n tr=100p rdrv=500
 .param ramp=1 cin=0.25p
@@ -109,8 +109,8 @@ let hs = 1000*abs(vh1 - vh0)
 echo "hold_step_mv = $&hs"
 let cmpo3 = floor(cmp3/v(vdd)[0] + 0.5)
 echo "cmp_out_step = $&cmpo3"
-* 0.85 mV: 3 sigma of the mismatch offset by hand (header)
-let cerr = $osav + $kdv + hs + 0.85
+* 0.86 mV: 3 sigma of the mismatch offset by hand (header)
+let cerr = $osav + $kdv + hs + 0.86
 echo "comp_error_mv = $&cerr"
 .endc
 .end

@@ -1,7 +1,8 @@
 """Render a drawn block's GDS to a small PNG for the datasheet, with the kit's layer colours.
 
 Usage: python plot_layout.py IN.gds OUT.png [WIDTH_PX]
-Made doc/layout_botla_lna.png from build/layout/botla_lna.gds (`make layout`), 900 px wide.
+Made doc/layout_botla_lna.png from build/layout/botla_lna.gds (`make layout`), 900 px wide, and
+doc/layout_botla_comp.png from build/layout/botla_comp.gds likewise.
 """
 import os
 import sys
@@ -9,9 +10,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# drawn layers shown (GDS layer/datatype): Activ, GatPoly, Metal1-4, Cont, Via1-3, pSD, PolyRes
+# drawn layers shown (GDS layer/datatype): Activ, GatPoly, Metal1-4, Cont, Via1-3, pSD, PolyRes, MIM
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (19, 0), (29, 0), (49, 0),
-         (14, 0), (128, 0)}
+         (14, 0), (128, 0), (36, 0)}
 
 
 def render(gds, png, width=900):

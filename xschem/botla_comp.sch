@@ -55,37 +55,37 @@ C {lab_pin.sym} -20 480 0 0 {name=l24 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 20 510 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {MCBN: 1:1 copy of the bias current into the PMOS bias diode} 300 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MCBP l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MCBP l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 510 0 0 {name=l27 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1380 480 0 0 {name=l28 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1420 450 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 480 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {MCBP: PMOS bias diode 16u/4u, reference of the follower current sources (same L as MFTP for the 2:1 ratio)} 1700 460 0 0 0.2 0.2 {}
+T {MCBP: PMOS bias diode 32u/4u in 8 um fingers, reference of the follower current sources, equal to MFTP and MFTN (1:1, about 20 uA); fingers within the kit's 10 um model range (with one 16 um and one 32 um finger, the earlier 2:1 copy gave 24 uA at ss_cold, not 40 uA)} 1700 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MCPO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l31 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} -20 640 0 0 {name=l32 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 610 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {MCPO: pulls cbp to vdd while en = 0: follower sources off (R2)} 300 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MFTP l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 640 0 0 {name=MFTP l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l35 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1380 640 0 0 {name=l36 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1420 610 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 640 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {MFTP: current source of the inp follower, 32u/4u = 2x MCBP: about 40 uA; long and at about 0.2 V overdrive so its threshold mismatch moves the follower's Vsg by under 0.1 mV; Vsd at least 0.2 V with vhold up to 0.45 V at 1.08 V} 1700 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFTN l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFTP: current source of the inp follower, 32u/4u in 4 fingers, equal to MCBP: about 20 uA (less current, less Vsg on the followers and less gate tunnelling into the held input, see MFP); long, gm/I 7.8/V at tt, so its threshold mismatch moves the follower's Vsg by under 0.1 mV; Vsd at least 0.2 V with vhold up to 0.45 V at 1.08 V} 1700 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFTN l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l39 sig_type=std_logic lab=fn}
 C {lab_pin.sym} -20 800 0 0 {name=l40 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 20 770 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 800 0 0 {name=l42 sig_type=std_logic lab=vdd}
 T {MFTN: current source of the inn follower, equal to MFTP} 300 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MFP l=2u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MFP l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 800 0 0 {name=l44 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1420 770 0 0 {name=l45 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1420 800 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {MFP: inp source follower, PMOS 400u/2u (800 um2, 0.08 mV threshold sigma), n-well at vdd: at constant current its Vsg and so its gate charge are set by its own gate alone, and its gate-to-well capacitance (about 6 pF) goes to a fixed node, so a disturbance of its source returns within ns; with the well tied to the source that capacitance was bootstrapped and the held input took 150 ns to recover from a step of the other input} 1700 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFN l=2u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MFP: inp source follower, PMOS 400u/1u in 40 fingers (400 um2, 0.11 mV threshold sigma) at 20 uA, n-well at vdd. Sized for the held input (MFN): its gate tunnelling current, which the floating held node integrates, is 0.15 nA at ff_cold (0.51 nA for 400u/2u at the earlier bias; the held input then drifted 0.3 mV/us), and its gate capacitance is half that of 800u/1u, so the detector's hold switch settles vhold within the gain test's tracking window (selftest hold_step at ss_cold 0.26 mV, 1.57 mV with 800u/1u). At constant current its Vsg and so its gate charge are set by its own gate alone, and its gate-to-well capacitance (about 6 pF) goes to a fixed node, so a disturbance of its source returns within ns; with the well tied to the source that capacitance was bootstrapped and the held input took 150 ns to recover from a step of the other input} 1700 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFN l=1u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 960 0 0 {name=l48 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 930 0 0 {name=l49 sig_type=std_logic lab=fn}
@@ -135,13 +135,13 @@ C {lab_pin.sym} -20 1600 0 0 {name=l76 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1630 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {MOFPT: clamps pt to vss while en = 0 (R2)} 300 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MB1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MB1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l79 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1380 1600 0 0 {name=l80 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 1420 1630 0 0 {name=l81 sig_type=std_logic lab=pt2}
 C {lab_pin.sym} 1420 1600 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {MB1: second-stage input 40u/1u, gate a2 (inp > inn makes a1 < a2, so b1 < b2): its mismatch divided by the first stage's gain is about 0.1 mV} 1700 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MB2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MB1: second-stage input 80u/1u in 8 fingers, gate a2 (inp > inn makes a1 < a2, so b1 < b2): its mismatch divided by the first stage's gain is 0.10 mV, which pays for the smaller followers' 0.16 mV; its gate adds to CA1 on the a nodes} 1700 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MB2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l83 sig_type=std_logic lab=b2}
 C {lab_pin.sym} -20 1760 0 0 {name=l84 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 1790 0 0 {name=l85 sig_type=std_logic lab=pt2}
@@ -361,3 +361,19 @@ C {sg13g2_pr/cap_cmim.sym} 1400 4640 0 0 {name=CB2 model=cap_cmim w=14u l=14u m=
 C {lab_pin.sym} 1400 4610 0 0 {name=l225 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1400 4670 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {CB2: equal to CB1, on b2} 1700 4620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CA1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4770 0 0 {name=l227 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 0 4830 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {CA1: 0.3 pF MIM (14 x 14 um) on a1, bottom plate on vss: once the other input has stepped up by 0.5 V, MB1 runs in triode and passes the StrongARM's kick on b1 to a2 (40 mV a cycle at ff_cold), and MA2's gate-to-drain capacitance hands it to fn and the held input; with CA1, CA2, CF1, CF2 and MB1, MB2 at 80u the held-input step in comp_offset at ff_cold is 0.24 mV (0.29 without CA); the a pole, 20 kohm x about 0.8 pF = 16 ns, still settles within the 31 ns cycle} 300 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 4800 0 0 {name=CA2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 4770 0 0 {name=l229 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 1400 4830 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {CA2: equal to CA1, on a2} 1700 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4960 0 0 {name=CF1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4930 0 0 {name=l231 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 0 4990 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {CF1: 1 pF MIM (26 x 26 um) on fp, bottom plate on vss: with its twin on fn it divides the charge that MA2 couples into fn each cycle, so less of it reaches the held input through MFN's gate; the follower's own pole, 1.3 pF over about 0.6 mS, stays near 2 ns} 300 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 4960 0 0 {name=CF2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 4930 0 0 {name=l233 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1400 4990 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {CF2: equal to CF1, on fn} 1700 4940 0 0 0.2 0.2 {}

@@ -592,6 +592,95 @@ the chosen design through `signoff sim` at every corner.
   MOFPT2 a PMOS clamping pt2 to vdd. Receive power at tt is now 6.05 mW (was 6.17). rx_stab at
   ss_cold converges without the transient fallback (mu 1.53).
 
+### 23. The comparator's error at ff_cold against B4's 1.2 mV (row comp_error)
+comp_error was 1.09 / 0.99 / 0.97 / 1.37 mV at tt / ss_hot / ss_cold / ff_cold and 1.21 mV at
+ff_cold_wcs, against B4's 1.2 mV. The held-input step was most of the excess (0.47 mV at ff_cold).
+The attempts ran in a scratch copy of signoff's ff_cold run deck of comp_offset: its cells, run 3
+alone (the held input while the other input steps by 0.5 V), one change at a time. The unchanged
+deck gave 0.47 mV, as signoff did.
+- Symptom: the held input, read 9.4 ns after each clock edge, moved three ways:
+  - It dipped 1.3 mV as the other input stepped. It then recovered with a time constant of about
+    150 ns. That is the pace of pt: MA1 runs in triode once fp has risen 0.4 V, and its channel
+    (800 um^2 of gate) sits on a1 = pt behind RA1.
+  - It carried a per-cycle wave of 3.6 mV (0.8 before the step). MB1 is in triode too and passes
+    the StrongARM's kick on b1 to a2 (40 mV a cycle, 8 before the step). MA2's gate-to-drain
+    capacitance hands it to fn, and MFN's gate hands it on to the held input.
+  - It drifted by 0.3 mV/us even with no step (run 3 with the step taken out: 0.29 mV over the
+    bench's 1 us). Cause: MFN's gate tunnelling current, 0.51 nA at ff_cold (400u/2u at 40 uA,
+    Vsg 0.445 V), on about 1.8 pF. The hold switch's leakage is only 2 pA.
+- Attempts, held-input step at ff_cold (mV):
+
+  | change | step |
+  |---|---|
+  | none | 0.47 |
+  | 0.3 pF MIM on a1 and a2 (CA) | 0.37 |
+  | 1 pF MIM on fp and fn (CF) | 0.35 |
+  | CA + CF | 0.29 |
+  | StrongARM input pair 4u, not 8u | 0.38 |
+  | followers 200u/2u | 0.61 (less gate current, but far less capacitance on the held node) |
+  | followers 400u/1u | 0.45 |
+  | followers 800u/1u (same area and Pelgrom sigma as 400u/2u; Vsg 37 mV lower, gate current 0.30 nA) | 0.34 |
+  | followers 800u/1u + CA + CF | 0.24 |
+  | the same with CF 36 um (2 pF), on signoff's netlist with MFTP/MFTN in 4 fingers | 0.27 (0.30 with 1 pF) |
+
+- Attempt kept first: followers MFP/MFN 800u/1u, with CA1/CA2 (14 x 14 um) and CF1/CF2 (26 x
+  26 um). A 2 pF CF gained only 0.03 mV for twice the area.
+  - On the way, MFTP/MFTN (32u) and MCBP (16u) were split into 8 um fingers (ng 4 and 2). Before,
+    each was one finger beyond the kit's 10 um model range.
+  - `signoff sim signoff/botla.toml comp_offset` on the schematic (runs
+    /work/run_comp/s1.comp_offset.C) gave comp_error 1.002 / 1.025 / 1.002 / 1.175 mV at tt /
+    ss_hot / ss_cold / ff_cold, and 1.110 mV at ff_cold_wcs.
+  - It failed the whole chain. selftest gave hold_step 1.72 mV at ss_cold and 0.45 mV at tt
+    (`signoff sim signoff/botla.toml selftest --corner C --samples 0`, runs
+    /work/run_comp/s1.selftest.C).
+- The unchanged schematic also misses hold_step at ss_cold: 1.63 mV on the chain as it is now.
+  The 1.45 mV in the README is from the run of 655304b, before the later ctune and injection-switch
+  changes. The attempts below ran in scratch copies of signoff's ss_cold selftest run deck, with
+  the comparator's subcircuit edited and the project's scripts/selftest_post.tcl after it.
+
+  | comparator | hold_step (mV) |
+  |---|---|
+  | as committed before (400u/2u; MFTP/MFTN and MCBP one finger each) | 1.63 |
+  | the same with MFTP/MFTN and MCBP in 8 um fingers | 1.90 |
+  | that with CA and CF | 1.98 |
+  | followers 800u/1u, fingered sources | 1.68 |
+  | the same with CA and CF | 1.72 |
+  | followers 800u/1u, CA, CF, sources one finger each | 1.61 |
+  | the same without CF | 1.58 |
+  | followers 800u/1u, CA, CF, fingered sources at 1:1 (20 uA) | 1.57 |
+  | followers 400u/1u, CA, CF, fingered sources at 1:1 (20 uA) | 0.26 |
+
+  - Cause 1: with MCBP and MFTP one finger each (16 and 32 um), the 2:1 copy of MCBP's 20 uA gave
+    24.4 uA at ss_cold, not 40 uA (39.7 uA in 8 um fingers). The followers had in effect been
+    running at 24 uA. Splitting them into fingers raised their
+    current, their Vsg and their gate current.
+  - Cause 2: the hold. hold_step is mostly vhold still settling when hold rises. When the hold
+    switch closes, vhold starts about 42 mV below vdet, and it has 125 ns to follow vdet through
+    the switch. Its charge is shared with the comparator's held-input gate, and vdet dips 11 mV
+    while the detector's OTA makes up that charge. At ss_cold, a 400 um^2 follower gate settles
+    within that window, and the 800 um^2 gates, at either L, do not.
+- Kept:
+  - followers MFP/MFN 400u/1u;
+  - MCBP 32u/4u in 4 fingers, equal to MFTP/MFTN, so the followers run at about 20 uA (gm/I of the
+    sources 7.8/V at tt, under the 10/V of the hand sum);
+  - MB1/MB2 80u/1u;
+  - CA1/CA2 and CF1/CF2.
+  - Gate current of each follower: 0.15 nA at ff_cold.
+  - The smaller followers raise the hand sum's follower term from 0.110 to 0.156 mV. MB at 80u
+    lowers the second pair's term from 0.145 to 0.103 mV. 3 sigma is 0.86 mV (was 0.85), and the
+    bench's header and sum say so.
+  - Held-input step at ff_cold, same scratch deck: 0.28 mV with MB at 40u, 0.24 mV with 80u,
+    0.29 mV with 80u and without CA.
+
+### 24. The comparator drawn (layout/botla_comp.tcl)
+- First floor plan: the five 77 um resistors stood upright in a band of their own below the first
+  pair. The band was 80 um tall and mostly empty: the cell was 264 x 181 um, with about 40% of it
+  bare. Fix: each resistor is four 19.25 um segments in series, their tops and bottoms joined on
+  tracks of their own. LVS merges the series segments, and the three more pairs of contact heads
+  add about 1% to each resistor, alike on both sides. The load pairs sit common-centroid as
+  B1 A1 A2 B2 B2 A2 A1 B1, twice. The cell is now 264 x 133 um (35,187 um^2). DRC and LVS were
+  clean at the first build of each floor plan (`signoff run signoff/botla_comp.toml --only drc,lvs`).
+
 ## The sequencer's self-checking bench
 
 ### 1. The sequencer's bench missed unknown outputs under Icarus
