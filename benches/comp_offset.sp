@@ -78,7 +78,9 @@ set osav = $&osa
 alterparam ramp = 0
 alterparam cin = 2p
 reset
-tran 10p 640n 0 10p
+* 5 ps steps: at 10 ps the extracted comparator's run stopped at a clock edge at tt and ss_cold
+* ("timestep too small" under gear)
+tran 5p 640n 0 5p
 * twentieth evaluation: clock rises at 609.375 ns
 meas tran vp0 find v(inp) at=609n
 meas tran vpmax max v(inp) from=609.2n to=625n

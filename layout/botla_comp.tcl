@@ -7,7 +7,10 @@
 #
 # The wiring is that of layout/botla_bias.tcl: every device terminal is a straight Metal2 stub to a
 # Metal3 track in the channel beside its row, and tracks of one net in different channels are
-# joined by one vertical Metal4 trunk left of everything. Floor plan, bottom to top:
+# joined by one vertical Metal4 trunk left of everything. In every channel, and among the trunks,
+# each matched pair lies mirrored about a shield of vss or vdd with shields outside it, its two
+# tracks cut to one length, and the clock nets lie between shields (see the track order below).
+# Floor plan, bottom to top:
 #   C0   tracks for the lower ends of the resistors' segments and the capacitors' plates
 #   R    the five 77 um rppd resistors, each four upright segments, the loads common-centroid
 #        (B1 A1 A2 B2 B2 A2 A1 B1, twice), then RCB; to their right the MIMs on
@@ -318,6 +321,67 @@ foreach {r kind pol sc gc} $rows {
 foreach {n t a b} $rowR { usenet C1 $a; usenet C0 $b }
 foreach {n t net} $caps { usenet C0 $net }
 usenet C0 vss
+usenet P2g vdd
+
+# Track order in each channel, bottom to top: the resistors' inner nets and the single analog
+# nets, then each matched pair mirrored about a shield track of the channel's supply, with shields
+# outside them too (S b1 a1 fp inp S inn fn a2 b2 S, then S o1b o1 x1 S x2 o2 o2b S), then the
+# other logic nets. Both nets of a pair so have mirrored neighbours the whole length of the
+# channel, and no analog track lies beside a logic track. Shields reach across the channel.
+# (With the nets in the order they were met, the StrongARM's o1 and o2 differed by 20 fF to ck,
+# clk and enb, and the extracted comparator read 2 mV of offset; the held input inn and the other
+# input inp lay side by side, 12 fF apart, and inp's 0.5 V step moved the held node 5 mV.)
+set singles {cbr cbn cbp pt pt2}
+set apairs {{b1 b2} {a1 a2} {fp fn} {inp inn}}
+set dpairs {{o1b o2b} {o1 o2} {x1 x2}}
+proc realnet {n} { return [lindex [split $n .] 0] }
+# a pair block: S left members S right members (mirrored) S; names of the shield tracks S, S.1 ...
+proc pairblock {nets pairs S kvar} {
+    upvar $kvar k
+    set left {}; set right {}
+    foreach pr $pairs {
+        lassign $pr p q
+        if {[lsearch -exact $nets $p] >= 0} { lappend left $p; set right [linsert $right 0 $q] }
+    }
+    if {$left eq {}} { return {} }
+    set out {}
+    foreach part [list {} $left {} $right {}] {
+        if {$part eq {}} {
+            lappend out [expr {$k == 0 ? $S : "$S.$k"}]; incr k
+        } else { set out [concat $out $part] }
+    }
+    return $out
+}
+foreach c $chans {
+    set S [expr {[string match P* $c] || $c eq "C1" ? "vdd" : "vss"}]
+    set rn {}; set an {}; set dn {}; set sup {}
+    foreach net $cnets($c) {
+        if {[regexp {^r[ab0-9c]+_m[0-9]$} $net]} { lappend rn $net
+        } elseif {[lsearch -exact $singles $net] >= 0} { lappend an $net
+        } elseif {$net eq "vdd" || $net eq "vss"} { if {$net ne $S} { lappend sup $net }
+        } elseif {[lsearch -exact [concat {*}$apairs {*}$dpairs] $net] < 0} { lappend dn $net }
+    }
+    set an [lsort -command {apply {{a b} { expr {[lsearch $::singles $a] - [lsearch $::singles $b]} }}} $an]
+    set k 0
+    set pa [pairblock $cnets($c) $apairs $S k]
+    set pd [pairblock $cnets($c) $dpairs $S k]
+    # two shields never side by side
+    if {$pa ne {} && $pd ne {}} { set pd [lrange $pd 1 end] }
+    if {$pa eq {} && $pd eq {}} { set pa [list $S] }
+    # the clock nets each between shields: clk beside clkb and ck coupled 42 and 44 fF across the
+    # clock buffer, and ngspice's transient stopped at a clock edge ("timestep too small")
+    set dc {}
+    foreach net {clk clkb ck} {
+        if {[lsearch -exact $dn $net] >= 0} {
+            if {$dc ne {} || $pd eq {}} { lappend dc "$S.$k"; incr k }
+            lappend dc $net
+            set dn [lsearch -all -inline -not -exact $dn $net]
+        }
+    }
+    if {$dc ne {}} { lappend dc "$S.$k"; incr k }
+    set cnets($c) [concat $rn $an $sup $pa $pd $dc $dn]
+    set cshield($c) $S
+}
 
 # vertical stack
 proc rowh {r} {
@@ -557,42 +621,86 @@ foreach {n t net} $caps {
 }
 
 # ---------------------------------------------------------------- trunks and tracks
-# Nets on more than one channel get a Metal4 trunk left of everything.
+# Nets on more than one channel get a Metal4 trunk left of everything, ordered as the tracks are:
+# the single analog nets, the analog pairs mirrored between vss shields, vss and vdd, the logic
+# pairs mirrored between vdd shields, the other logic nets. A shield trunk meets every track of
+# its net that it crosses.
 set xleft $rx1(R)
 foreach {r kind pol sc gc} $rows { set xleft [expr {min($xleft, $rx1($r))}] }
-set trunkx [dict create]
-set k 0
 set allnets {}
-foreach c $chans { foreach net $cnets($c) { if {[lsearch -exact $allnets $net] < 0} { lappend allnets $net } } }
-foreach net $allnets {
+foreach c $chans { foreach net $cnets($c) { set net [realnet $net]; if {[lsearch -exact $allnets $net] < 0} { lappend allnets $net } } }
+proc multi {net} {
+    global chans cnets
     set cnt 0
     foreach c $chans { if {[lsearch -exact $cnets($c) $net] >= 0} { incr cnt } }
-    if {$cnt > 1} {
-        dict set trunkx $net [expr {$xleft - 2.0 - $k * 0.6}]
-        incr k
+    return [expr {$cnt > 1}]
+}
+set order {}
+foreach net $singles { if {[multi $net]} { lappend order $net } }
+foreach {S pairs} [list vss $apairs vdd $dpairs] {
+    set left {}; set right {}
+    foreach pr $pairs {
+        lassign $pr p q
+        if {[multi $p]} { lappend left $p; set right [linsert $right 0 $q] }
     }
+    set order [concat $order $S.t1 $left $S.t2 $right $S.t3]
+}
+set order [linsert $order [expr {[lsearch $order vss.t3] + 1}] vss vdd]
+set k 4
+foreach net {clk clkb ck} {
+    if {[multi $net]} { lappend order $net vdd.t$k; incr k }
+}
+foreach net $allnets {
+    if {[lsearch -exact $order $net] < 0 && [multi $net] && ![regexp {^r[ab0-9c]+_m[0-9]$} $net]} { lappend order $net }
+}
+set trunkx [dict create]
+set k 0
+foreach tr $order {
+    dict set trunkx $tr [expr {$xleft - 2.0 - $k * 0.6}]
+    incr k
 }
 foreach c $chans {
     foreach net $cnets($c) {
+        set rnet [realnet $net]
         set xsn {}
         foreach tap $taps { lassign $tap tc tn tx; if {$tc eq $c && $tn eq $net} { lappend xsn $tx } }
-        if {[dict exists $trunkx $net]} {
-            set xt [dict get $trunkx $net]
-            lappend xsn $xt
-            via3_at $xt $ty($c,$net)
-            lappend trunkpts($net) $ty($c,$net)
+        dict for {tr xt} $trunkx {
+            if {[realnet $tr] eq $rnet} {
+                lappend xsn $xt
+                via3_at $xt $ty($c,$net)
+                lappend trunkpts($tr) $ty($c,$net)
+            }
         }
         if {[llength $xsn] < 1} { error "track $c/$net has no terminal" }
-        set yt $ty($c,$net)
         set tx1($c,$net) [expr {[tcl::mathfunc::min {*}$xsn] - 0.145}]
         set tx2($c,$net) [expr {[tcl::mathfunc::max {*}$xsn] + 0.145}]
         if {$tx2($c,$net) - $tx1($c,$net) < 2.0} { set tx2($c,$net) [expr {$tx1($c,$net) + 2.0}] }
+    }
+    # both tracks of a pair span the same length, so their mirrored neighbours overlap them alike
+    foreach pr [concat $apairs $dpairs] {
+        lassign $pr p q
+        if {[info exists tx1($c,$p)] && [info exists tx1($c,$q)]} {
+            set u1 [expr {min($tx1($c,$p), $tx1($c,$q))}]
+            set u2 [expr {max($tx2($c,$p), $tx2($c,$q))}]
+            set tx1($c,$p) $u1; set tx1($c,$q) $u1; set tx2($c,$p) $u2; set tx2($c,$q) $u2
+        }
+    }
+    # the shields reach as far as any track of their channel
+    set cx1 1e9; set cx2 -1e9
+    foreach net $cnets($c) {
+        set cx1 [expr {min($cx1, $tx1($c,$net))}]
+        set cx2 [expr {max($cx2, $tx2($c,$net))}]
+    }
+    foreach net $cnets($c) {
+        if {[realnet $net] eq $cshield($c)} { set tx1($c,$net) $cx1; set tx2($c,$net) $cx2 }
+        set yt $ty($c,$net)
         pt metal3 $tx1($c,$net) [expr {$yt - 0.1}] $tx2($c,$net) [expr {$yt + 0.1}]
     }
 }
-dict for {net xt} $trunkx {
-    set ylo [expr {[tcl::mathfunc::min {*}$trunkpts($net)] - 0.145}]
-    set yhi [expr {[tcl::mathfunc::max {*}$trunkpts($net)] + 0.145}]
+dict for {tr xt} $trunkx {
+    if {![info exists trunkpts($tr)] || [llength $trunkpts($tr)] < 2} { error "trunk $tr meets fewer than two tracks" }
+    set ylo [expr {[tcl::mathfunc::min {*}$trunkpts($tr)] - 0.145}]
+    set yhi [expr {[tcl::mathfunc::max {*}$trunkpts($tr)] + 0.145}]
     pt metal4 [expr {$xt - 0.1}] $ylo [expr {$xt + 0.1}] $yhi
 }
 

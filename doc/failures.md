@@ -634,9 +634,9 @@ deck gave 0.47 mV, as signoff did.
     (`signoff sim signoff/botla.toml selftest --corner C --samples 0`, runs
     /work/run_comp/s1.selftest.C).
 - The unchanged schematic also misses hold_step at ss_cold: 1.63 mV on the chain as it is now.
-  The 1.45 mV in the README is from the run of 655304b, before the later ctune and injection-switch
-  changes. The attempts below ran in scratch copies of signoff's ss_cold selftest run deck, with
-  the comparator's subcircuit edited and the project's scripts/selftest_post.tcl after it.
+  The 1.45 mV in the README is from the run of 655304b, before ctune was re-centred (0587b23).
+  The attempts below ran in scratch copies of signoff's ss_cold selftest run deck, with the
+  comparator's subcircuit edited and the project's scripts/selftest_post.tcl after it.
 
   | comparator | hold_step (mV) |
   |---|---|
@@ -652,8 +652,8 @@ deck gave 0.47 mV, as signoff did.
 
   - Cause 1: with MCBP and MFTP one finger each (16 and 32 um), the 2:1 copy of MCBP's 20 uA gave
     24.4 uA at ss_cold, not 40 uA (39.7 uA in 8 um fingers). The followers had in effect been
-    running at 24 uA. Splitting them into fingers raised their
-    current, their Vsg and their gate current.
+    running at 24 uA. Splitting them into fingers raised their current, their Vsg and their gate
+    current.
   - Cause 2: the hold. hold_step is mostly vhold still settling when hold rises. When the hold
     switch closes, vhold starts about 42 mV below vdet, and it has 125 ns to follow vdet through
     the switch. Its charge is shared with the comparator's held-input gate, and vdet dips 11 mV
@@ -671,15 +671,76 @@ deck gave 0.47 mV, as signoff did.
     bench's header and sum say so.
   - Held-input step at ff_cold, same scratch deck: 0.28 mV with MB at 40u, 0.24 mV with 80u,
     0.29 mV with 80u and without CA.
+- Result on the schematic (commit 720decf; `signoff sim signoff/botla.toml comp_offset --corner C
+  --schematic`, runs /work/run_comp/s2.comp_offset.C):
+
+  | | tt | ss_hot | ss_cold | ff_cold | ff_cold_wcs |
+  |---|---|---|---|---|---|
+  | comp_error (mV) | 0.950 | 0.981 | 0.910 | 1.124 | 1.045 |
+  | held-input step (mV) | 0.046 | 0.084 | 0.007 | 0.212 | 0.137 |
+  | offset (mV) | 0.040 | 0.034 | 0.038 | 0.042 | 0.040 |
+
+  - ff_cold_wcs ran from a scratch copy of signoff/botla_cross.toml with comp_offset added.
+  - In the whole chain with every block a schematic (`selftest --schematic --samples 0`), pass_flag
+    is 1 at tt and ss_cold, hold_step 0.17 / 0.08 mV. rx_power at tt is 6.05 mW.
+  - In the chain as signed off (drawn LNA and bias), with this comparator as a schematic (the
+    scratch ss_cold run above), hold_step is 0.26 mV and detector_settle 0.485 us at ss_cold.
+  - Cost: at ss the offset rose from about 0.02 to 0.04 mV. The a pole is slower (20 kohm x
+    0.8 pF), so the comparator lags the bench's 2 mV/us ramp. The extra MIM area is about
+    1,750 um^2.
+  - What is left at ff_cold is mostly the held input's drift: the gate current of a thin-oxide
+    follower on a floating node. A thick-oxide follower would have no tunnelling current, but its
+    Vsg at ss_cold and 40 uA is 0.70 V (the thin-oxide one's 0.46 V). With vhold at 0.4 V, that
+    puts its source above the 1.08 V supply.
 
 ### 24. The comparator drawn (layout/botla_comp.tcl)
 - First floor plan: the five 77 um resistors stood upright in a band of their own below the first
   pair. The band was 80 um tall and mostly empty: the cell was 264 x 181 um, with about 40% of it
-  bare. Fix: each resistor is four 19.25 um segments in series, their tops and bottoms joined on
-  tracks of their own. LVS merges the series segments, and the three more pairs of contact heads
-  add about 1% to each resistor, alike on both sides. The load pairs sit common-centroid as
-  B1 A1 A2 B2 B2 A2 A1 B1, twice. The cell is now 264 x 133 um (35,187 um^2). DRC and LVS were
-  clean at the first build of each floor plan (`signoff run signoff/botla_comp.toml --only drc,lvs`).
+  bare.
+  - Fix: each resistor is four 19.25 um segments in series, their tops and bottoms joined on
+    tracks of their own. LVS merges the series segments. The three more pairs of contact heads
+    add about 1% to each resistor, alike on both sides.
+  - The load pairs sit common-centroid, B1 A1 A2 B2 B2 A2 A1 B1, twice.
+  - DRC and LVS were clean at the first build of each floor plan (`signoff run
+    signoff/botla_comp.toml --only drc,lvs`).
+- The first extracted comparator failed comp_error at every corner
+  (`signoff sim signoff/botla.toml comp_offset --corner C`, the chain on the merged extraction;
+  runs /work/run_comp/e2.comp_offset.C):
+  - tt 12.7 mV, ss_hot 14.3 mV, ff_cold 10.7 mV;
+  - offset 5.0 / 7.1 / 2.7 mV, held-input step 6.6 / 6.2 / 7.0 mV;
+  - at ss_cold the transient stopped on "timestep too small".
+  - Cause: the wiring's coupling. The tracks of a channel and the trunks lay in the order their
+    nets were first met:
+    - inn's track ran beside inp's (11.8 fF), so inp's 0.5 V step moved the floating held input
+      by about 5 mV;
+    - b1, b2, a1, fn and cbp lay beside ck, clk, o1, o2 and o1b (15 to 24 fF each);
+    - o1 and o2 differed by 20 fF each to ck, clk and enb.
+  - Fix 1: in every channel, the analog nets apart from the logic, with the channel's supply as a
+    shield between them and between inp and inn. Result (runs e3.comp_offset.C): inp to inn
+    0.44 fF, every analog-to-logic coupling under 1 fF but cbp to qn (6.7 fF). comp_error was
+    still 3.43 mV at tt and 2.54 mV at ff_cold: offset -2.2 and -1.1 mV, held-input step 0.40
+    and 0.57 mV.
+  - Cause of the rest: the pairs' tracks and trunks had unlike neighbours. b1 lay beside cbn and
+    b2 beside vdd; x1 beside o2, x2 beside o2b. Their lengths also differed: the mirrored MIMs and
+    the A B B A rows end with one side's unit, so one net of each pair reached further.
+  - Fix 2: each matched pair (b, a, f, in; o1b/o2b, o, x) mirrored about a shield track, with
+    shields outside it (S b1 a1 fp inp S inn fn a2 b2 S), and both tracks of a pair cut to the
+    same length. The trunks are ordered the same way, with shield trunks of vss and vdd. The
+    pairs' total wiring capacitances now agree within 1% (a1 340 fF, a2 336 fF; o1 200.4 fF, o2
+    200.6 fF). The cell is 268 x 148 um (39,644 um^2).
+  - With that, comp_error is met at ff_cold (1.062 mV) and ss_hot (1.047 mV) (runs e4).
+- The kickback run then stopped at tt and ss_cold with ngspice's "timestep too small" at a clock
+  edge (46.9 ns; "trouble with node vdd#branch").
+  - The runs were these: the extraction's flat netlist as well as the merged one, and the clock
+    nets between shields. Moving clk from beside clkb and ck (42 and 44 fF) did not mend it.
+  - Scratch copies of the tt run deck, run 2 alone, to 120 ns:
+    - without the wiring capacitors: passed;
+    - without either half of the vdd capacitors: passed;
+    - with trap in place of gear: passed;
+    - with gear at maxord 2, or with abstol 1e-11: stopped;
+    - with 5 ps in place of 10 ps steps: passed.
+  - Cause: a fragile step at the clock edge under gear at 10 ps, not one element.
+  - Fix: comp_offset's run 2 in 5 ps steps. Its kick figures are 0.002 to 0.02 mV either way.
 
 ## The sequencer's self-checking bench
 
