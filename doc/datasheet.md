@@ -282,6 +282,14 @@ kit's OpenROAD flow (flow/):
 
 ![bias](layout_botla_bias.png)
 
+The comparator (layout/botla_comp.tcl; from build/layout/botla_comp.gds of commit f9178b4): the
+followers and the first pair common-centroid (A B B A), the loads common-centroid in series
+segments, the StrongARM mirror-symmetric about one axis with its clock stubs alike on both sides,
+each matched pair's tracks and trunks mirrored about vss or vdd shields, the six MIMs below the
+first pair:
+
+![comparator](layout_botla_comp.png)
+
 ![sequencer](layout_botla_seq.png)
 
 ## What the gain test cannot see
@@ -308,5 +316,5 @@ kit's OpenROAD flow (flow/):
   at ss_hot and 46.3 mV at ff_cold against the project's own 50 mV (82.3 mV at tt). The gain test
   meets its rows at every corner regardless; three attempts are recorded (doc/failures.md, 21, 22).
 - Crossings outside CI that miss a row are listed in signoff/pending and doc/crossings.md.
-- The injection switch, detector, comparator and balun are schematics or models; only the LNA core
-  and its bias are drawn and extracted.
+- The injection switch, detector and balun are schematics or models; the LNA core, its bias and
+  the comparator are drawn and extracted.

@@ -731,8 +731,8 @@ deck gave 0.47 mV, as signoff did.
   - With that, comp_error is met at ff_cold (1.062 mV) and ss_hot (1.047 mV) (runs e4).
 - The kickback run then stopped at tt and ss_cold with ngspice's "timestep too small" at a clock
   edge (46.9 ns; "trouble with node vdd#branch").
-  - The runs were these: the extraction's flat netlist as well as the merged one, and the clock
-    nets between shields. Moving clk from beside clkb and ck (42 and 44 fF) did not mend it.
+  - It stopped on signoff's flat extraction as well as on the merged one. It still stopped with
+    the clock nets between shields, which took away clk's 42 and 44 fF to clkb and ck.
   - Scratch copies of the tt run deck, run 2 alone, to 120 ns:
     - without the wiring capacitors: passed;
     - without either half of the vdd capacitors: passed;
