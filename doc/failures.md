@@ -741,6 +741,22 @@ deck gave 0.47 mV, as signoff did.
     - with 5 ps in place of 10 ps steps: passed.
   - Cause: a fragile step at the clock edge under gear at 10 ps, not one element.
   - Fix: comp_offset's run 2 in 5 ps steps. Its kick figures are 0.002 to 0.02 mV either way.
+- Result on the drawn comparator, the chain simulating its merged extraction (commit f9178b4;
+  `signoff sim signoff/botla.toml comp_offset --corner C`, runs /work/run_comp/e5.comp_offset.C):
+
+  | | tt | ss_hot | ss_cold | ff_cold |
+  |---|---|---|---|---|
+  | comp_error (mV) | 1.001 | 1.052 | 0.981 | 1.065 |
+  | held-input step (mV) | 0.040 | 0.098 | 0.021 | 0.157 |
+  | offset (mV) | 0.095 | 0.086 | 0.086 | 0.036 |
+  | kick_diff (mV) | 0.006 | 0.008 | 0.014 | 0.011 |
+
+  - selftest on the same chain (`signoff sim signoff/botla.toml selftest --corner C --samples 0`,
+    runs e5.selftest.C):
+    - pass_flag 1 at tt and at ss_cold;
+    - hold_step 0.16 / 0.40 mV;
+    - detector_settle 0.146 / 0.485 us;
+    - gain_inferred 0.13 / 0.27 dB.
 
 ## The sequencer's self-checking bench
 
