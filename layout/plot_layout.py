@@ -2,7 +2,8 @@
 
 Usage: python plot_layout.py IN.gds OUT.png [WIDTH_PX]
 Made doc/layout_botla_lna.png from build/layout/botla_lna.gds (`make layout`), 900 px wide, and
-doc/layout_botla_injsw.png from build/layout/botla_injsw.gds, 500 px wide.
+doc/layout_botla_injsw.png from build/layout/botla_injsw.gds, 500 px wide, and
+doc/layout_botla_comp.png from build/layout/botla_comp.gds likewise.
 """
 import os
 import sys
