@@ -29,21 +29,20 @@ Sources: leaf cells as xschem schematics in `xschem/` (botla_balun, botla_lna, b
 botla_injsw, botla_det, botla_comp), the levels above as hand-written SPICE in `spice/botla.spice`
 (botla_rx: the receive chain; botla: the whole front end), the sequencer in `rtl/botla_seq.sv`,
 benches as plain ngspice decks in `benches/` (and the sequencer's self-checking SystemVerilog bench,
-`benches/seq_tb.sv`), scripts in Tcl in `scripts/`. The LNA core, its bias and the comparator are
-drawn in Magic from one Tcl script each (`layout/botla_lna.tcl`, `layout/botla_bias.tcl`,
-`layout/botla_comp.tcl`; pictures in `doc/layout_botla_lna.png`, `doc/layout_botla_bias.png`,
-`doc/layout_botla_comp.png`), each with a configuration of kind analog of its own
-(`signoff/botla_lna.toml`, `signoff/botla_bias.toml`, `signoff/botla_comp.toml`: DRC, LVS,
-extraction and one row on the block alone). The whole chain simulates their extraction (capacitance only) with each
-device's fingers joined into one m-fold instance (`scripts/merge_extracted.tcl`). The sequencer is
-routed by the kit's stock OpenROAD flow (`flow/`, `doc/layout_botla_seq.png`). A real-number
+`benches/seq_tb.sv`), scripts in Tcl in `scripts/`. Every transistor block is drawn in Magic from
+one Tcl script of its own (`layout/botla_lna.tcl`, `botla_bias.tcl`, `botla_injsw.tcl`,
+`botla_det.tcl`, `botla_comp.tcl`; pictures in `doc/layout_*.png`), each with a configuration of
+kind analog (`signoff/botla_lna.toml` and the like: DRC, LVS, extraction and one row on the block
+alone). The whole chain simulates their extraction (capacitance only) with each device's fingers
+joined into one m-fold instance, couplings under 0.01 fF lumped to vss
+(`scripts/merge_extracted.tcl`); only the balun is a model. The sequencer is routed by the kit's stock OpenROAD flow (`flow/`, `doc/layout_botla_seq.png`). A real-number
 SystemVerilog model of the whole IP for chip-level simulation is in `model/botla.sv`, its
 parameters fitted per corner by the `model` bench (`scripts/model_bench.tcl`).
 
 Documents, in `doc/`: `datasheet.md` (pins, modes, every row with min, typ and max, the curves),
 `tester_procedure.md` (how a production tester runs the gain test), `decision_sweep.md` (the gain
-test's decision against gain and tone level, from the model), `review.md` (the design reviews'
-findings and the runs that answer them), `failures.md` (each design failure met, with symptom,
+test's decision against gain and tone level, from the model), `design_review.rst` (the design reviews'
+findings, their severity and the runs that answer them), `failures.md` (each design failure met, with symptom,
 cause and fix), `crossings.md` and `crossings_notes.md` (the crossings outside CI).
 
 ## Results
@@ -120,7 +119,8 @@ of NF at tt and 4.54 dB at ss_hot.
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
 `make check` runs `signoff run` whole on each configuration in signoff/ (`botla.toml`, the chain's
-rows; `botla_lna.toml`, `botla_bias.toml` and `botla_comp.toml`, the drawn blocks). Its last line is the verdict, and only
+rows; `botla_cross.toml`, the short rows at the four crossings; `botla_lna.toml`, `botla_bias.toml`,
+`botla_injsw.toml`, `botla_det.toml` and `botla_comp.toml`, the drawn blocks). Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that every failing item stands on the list of open
 items, `signoff/pending`, which `make check` prints at its end.
 
