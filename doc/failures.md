@@ -727,7 +727,7 @@ deck gave 0.47 mV, as signoff did.
     shields outside it (S b1 a1 fp inp S inn fn a2 b2 S), and both tracks of a pair cut to the
     same length. The trunks are ordered the same way, with shield trunks of vss and vdd. The
     pairs' total wiring capacitances now agree within 1% (a1 340 fF, a2 336 fF; o1 200.4 fF, o2
-    200.6 fF). The cell is 268 x 148 um (39,644 um^2).
+    200.6 fF).
   - With that, comp_error is met at ff_cold (1.062 mV) and ss_hot (1.047 mV) (runs e4).
 - The kickback run then stopped at tt and ss_cold with ngspice's "timestep too small" at a clock
   edge (46.9 ns; "trouble with node vdd#branch").
@@ -757,6 +757,13 @@ deck gave 0.47 mV, as signoff did.
     - hold_step 0.16 / 0.40 mV;
     - detector_settle 0.146 / 0.485 us;
     - gain_inferred 0.13 / 0.27 dB.
+- `signoff run signoff/botla_comp.toml -j 2` (commit a253ef6) ends SIGNOFF PASS:
+  - DRC clean, LVS matched;
+  - cell 41,257 um^2 (270 x 153 um, with the clock nets' shields);
+  - comp_error on signoff's own (unmerged) extraction: 1.001 / 1.052 / 0.981 / 1.065 mV at tt /
+    ss_hot / ss_cold / ff_cold, as on the merged one.
+  - It took 33 minutes with two corners at a time; each corner's comp_offset on the 312-finger
+    netlist ran about 16 minutes with another job beside it.
 
 ## The sequencer's self-checking bench
 
