@@ -757,6 +757,10 @@ deck gave 0.47 mV, as signoff did.
     - hold_step 0.16 / 0.40 mV;
     - detector_settle 0.146 / 0.485 us;
     - gain_inferred 0.13 / 0.27 dB.
+- At two crossings (scratch copy of signoff/botla_cross.toml with comp_offset added; runs
+  /work/run_comp/e5x.comp_offset.C), extracted:
+  - ff_cold_wcs 1.082 mV;
+  - ff_hot_lv 1.163 mV (doc/crossings.md has 1.375 mV for the earlier schematic).
 - `signoff run signoff/botla_comp.toml -j 2` (commit a253ef6) ends SIGNOFF PASS:
   - DRC clean, LVS matched;
   - cell 41,257 um^2 (270 x 153 um, with the clock nets' shields);
