@@ -18,12 +18,10 @@ cnp outp 0 100f
 cnn outn 0 100f
 
 * DETECTOR INPUT
-* botla_det's input, as 115 fF and 8.9 kohm a side: the load with which this bench gives the chain's
-* ratio at tt with the drawn detector (4.99). The drawn detector's inputs are not alike (133 and
-* 127 fF, 106 and 133 uS at 2.44 GHz, tt), and the chain reads its ratio at the detector's gates.
-cdp inp_sw 0 115f
+* botla_det's input admittance at 2.44 GHz in the inject phase, tt (schematic): 110 fF and 112 uS a side
+cdp inp_sw 0 110f
 rdp inp_sw 0 8.9k
-cdn inn_sw 0 115f
+cdn inn_sw 0 110f
 rdn inn_sw 0 8.9k
 
 xsw ant outp outn sel_ref sel_inj inp_sw inn_sw vdd 0 botla_injsw

@@ -119,7 +119,7 @@ set dtype(p2_up)  [list sg13g2::sg13_lv_pmos [concat {w 2 l 0.13 nf 1} [mosopt u
 set dtype(rg)     [list sg13g2::rppd {w 0.5 l 38 m 1 nx 1 bar 0 guard 0 doports 1}]
 # Unit capacitor: its TopVia1 strip cut to the 1.64 um TopMetal1 width (ccov) and put on one side
 # (sign of ccov: + west, - east), so neighbouring columns' top-plate lines stay apart.
-set unit 5.02
+set unit 4.92
 set ccov [format %.2f [expr {100.0 * 1.66 / ($unit - 0.4)}]]
 set dtype(capw)   [list sg13g2::cap_cmim [list w $unit l $unit ccov +$ccov doports 0]]
 set dtype(cape)   [list sg13g2::cap_cmim [list w $unit l $unit ccov -$ccov doports 0]]

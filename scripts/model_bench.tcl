@@ -87,9 +87,10 @@ proc need {f name what} {
 # succeeded (a failed meas keeps an old value in ngspice, so each is checked by a flag).
 
 proc deck_rx {common} {
-    # Two circuits side by side, each on its own supply: the model's gain blocks alone (botla_rx:
-    # tuning cap, balun, LNA and bias; ibdet on its supply, the detector's sink not attached) and
-    # the whole chip in its receive state (botla, the test blocks attached and off), whose gain at
+    # Two circuits side by side, each on its own supply: the model's gain blocks (botla_rx: tuning
+    # cap, balun, LNA and bias; ibdet on its supply, the detector's sink not attached) with the
+    # injection switch off on the pin and the outputs, as its 5:1 dividers load the LNA, and the
+    # whole chip in its receive state (botla, the test blocks attached and off), whose gain at
     # 2.44 GHz is the transistors' figure the model is held to. Currents are the chip's alone.
     return [join [list "* model_rx: receive chain AC gain at 2.40/2.44/2.48 GHz and supply currents" \
         $common \
@@ -98,6 +99,7 @@ proc deck_rx {common} {
         "Cnp outp 0 100f" "Cnn outn 0 100f" \
         "Vddr vddr 0 {vdd}" "Vsr srcr 0 dc 0 ac 1" "Rsr srcr antr 50" \
         "Xrx antr outpr outnr rx_en vddr vddr 0 botla_rx" \
+        "Xswr antr outpr outnr 0 0 inpr innr vddr 0 botla_injsw" \
         "Cnpr outpr 0 100f" "Cnnr outnr 0 100f" \
         ".control" "set num_threads=1" \
         "save v(ant) v(src) v(outp) v(outn) i(Vdd) v(vdd) v(antr) v(outpr) v(outnr)" \
@@ -262,7 +264,8 @@ proc deck_det {common toneinc} {
 
 # The comparator's offset: inn at the hold level, inp ramps from -1 to +1 mV around it in 1 us
 # (32 decisions, 0.0625 mV apart); as benches/comp_offset.sp run 1, shortened. out must read 0
-# at 0.2 us (-0.6 mV) and 1 at the end.
+# at 0.3 us (-0.4 mV) and 1 at the end. The drawn comparator makes its first right decision about
+# 200 ns after enable (its follower and preamplifier nodes carry MIM caps), so 0.2 us came too early.
 proc deck_cmp {common} {
     return [join [list "* model_cmp: comparator offset by a slow ramp" \
         $common \
@@ -281,7 +284,7 @@ proc deck_cmp {common} {
         "let tsw = -1" \
         "meas tran tsw when v(out)=0.6 rise=last" \
         "meas tran outend find v(out) at=0.99u" \
-        "meas tran outbeg find v(out) at=0.2u" \
+        "meas tran outbeg find v(out) at=0.3u" \
         "if tsw > 0" \
         "  let tev = floor((tsw - 15.625e-9) / 31.25e-9) * 31.25e-9 + 15.625e-9" \
         "  let tev1 = tev - 31.25e-9" \

@@ -70,11 +70,11 @@ C {lab_pin.sym} -20 640 0 0 {name=l34 sig_type=std_logic lab=sel_injb}
 C {lab_pin.sym} 20 670 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 640 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {MSHN: inn_sw shunt: grounds inn_sw in the reference path against the replica-gate coupling; at 2 um the residual moved the ratio 0.2 over temperature} 300 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=C1P model=cap_cmim w=5.02u l=5.02u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 640 0 0 {name=C1P model=cap_cmim w=4.92u l=4.92u m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 610 0 0 {name=l37 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 1400 670 0 0 {name=l38 sig_type=std_logic lab=outp}
-T {C1P: C1 = 4 units of 39 fF (157 fF): the capacitance at the tap that does not scale with the MIM moves the ratio between the cap corners, so C1 is kept large against it} 1700 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=5.02u l=5.02u m=12 spiceprefix=X}
+T {C1P: C1 = 4 units of 37.5 fF (150 fF): the capacitance at the tap that does not scale with the MIM moves the ratio between the cap corners, so C1 is kept large against it} 1700 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2P model=cap_cmim w=4.92u l=4.92u m=12 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l39 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 0 830 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {C2P: C2 = 12 units (3 C1): with the detector's input and the tap's fixed capacitance (together about C1) the tap is 5 C1; the unit size centres the ratio between its extremes over the corners and crossings} 300 780 0 0 0.2 0.2 {}
@@ -94,11 +94,11 @@ C {sg13g2_pr/rppd.sym} 1400 960 0 0 {name=RGP w=0.5u l=38u model=rppd body=vss s
 C {lab_pin.sym} 1400 930 0 0 {name=l49 sig_type=std_logic lab=sel_inj}
 C {lab_pin.sym} 1400 990 0 0 {name=l50 sig_type=std_logic lab=gip}
 T {RGP: 20 kohm gate feed of MIP, five times its gate reactance at 2.44 GHz: the gate follows the channel, so the channel capacitance no longer loads the tap (the ratio's spread 0.112 -> 0.097); 0.3 ns against the 31 ns select steps} 1700 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C1N model=cap_cmim w=5.02u l=5.02u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1120 0 0 {name=C1N model=cap_cmim w=4.92u l=4.92u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l51 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 0 1150 0 0 {name=l52 sig_type=std_logic lab=outn}
 T {C1N: C1, n side, equal to C1P} 300 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1120 0 0 {name=C2N model=cap_cmim w=5.02u l=5.02u m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1120 0 0 {name=C2N model=cap_cmim w=4.92u l=4.92u m=12 spiceprefix=X}
 C {lab_pin.sym} 1400 1090 0 0 {name=l53 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 1400 1150 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {C2N: C2, n side, equal to C2P} 1700 1100 0 0 0.2 0.2 {}

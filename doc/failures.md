@@ -440,6 +440,30 @@ Each entry: symptom, cause, fix.
   (gain error 1.2868 against 1.2875 dB, hold step 2.0183 against 2.0172 mV). With KLU the
   operating point takes ngspice's gmin stepping, which converges; the kit's resistor model warns
   of vmax during it.
+
+### 9. The model's comparator run and its gain on the drawn blocks
+- Symptom: in the whole run of commit 622f7b0 the model bench stopped: "model_cmp: the
+  comparator did not go from 0 to 1 over the ramp", and with it model_gain and model_agreement
+  and the fault ctune_decimal_slip. With that mended, model_agreement read 1.052 dB against 1 dB.
+- Cause: the drawn comparator (MIM caps on its follower and preamplifier nodes) makes its first
+  right decision about 210 ns after enable; the run read its output at 0.2 us. The model's gain
+  came from botla_rx alone, which left out the injection switch's dividers on the LNA outputs;
+  with C1 now 150 fF a side they cost 1.05 dB (0.50 dB with the earlier 79 fF).
+- Fix: the ramp's first reading at 0.3 us (-0.4 mV), and the model's gain blocks run with the
+  injection switch off on the pin and the outputs: model_agreement 0.0002 dB at tt
+  (`signoff sim signoff/botla.toml model --corner tt`).
+
+### 10. The drawn detector's held reference in the chain
+- Symptom: with botla_det extracted in the chain (the whole run of commit 622f7b0), hold_step read
+  0.75 / 1.77 / 1.19 / 1.04 mV at tt / ss_hot / ss_cold / ff_cold against 1.5 mV, and
+  edge_inferred 0.56 dB at ff_cold's high edge; with the detector's schematic and the drawn
+  comparator, 1.07 mV at ss_hot and 0.17 mV at ss_cold (selftest).
+- Cause: the ss_hot waveform shows vhold rising 0.9 mV while vdet rises 87 mV in the inject
+  phase: the drawn detector carries 4.5 fF from vf to vhold (and 4.5 fF from vf to vdet), about 1%
+  of the held node. The rest is vhold still tracking when hold rises, and the comparator's
+  per-cycle kick (0.6 mV peak to peak).
+- Fix: not made yet. The chain simulates the detector's schematic, and the drawn detector stays
+  on signoff/pending (botla_det_in_chain) until its vf wiring is moved off the held node.
 ## Corners, trustworthy runs and the drawn core
 
 ### 1. Whole-chain transients read the RF gain 2 to 3 dB low (R1)
@@ -948,6 +972,12 @@ deck gave 0.47 mV, as signoff did.
   and detector, comparator schematic). The block's own row (injsw_alone) stands the detector's
   input in as 115 fF and 8.9 kohm a side, the load with which it gives the chain's 4.99 at tt:
   the drawn inputs are not alike (133 and 127 fF), and the chain reads its ratio at the gates.
+
+### 4. The detector's schematic back in the chain: the unit back to 4.92 um
+- The drawn detector missed hold_step at ss_hot in the chain (the whole run of commit 622f7b0:
+  1.77 mV), so the chain simulates its schematic again (signoff/pending, botla_det_in_chain), and
+  the unit cap is 4.92 um as for that load: 4.981 / 4.948 / 4.954 / 5.023 at tt / ss_hot / ss_cold
+  / ff_cold (injsw_ratio, `signoff sim`).
 
 ## The receive match at the crossings (R12) and the cascode node's coupling (R14)
 
