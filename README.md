@@ -33,9 +33,11 @@ benches as plain ngspice decks in `benches/` (and the sequencer's self-checking 
 one Tcl script of its own (`layout/botla_lna.tcl`, `botla_bias.tcl`, `botla_injsw.tcl`,
 `botla_det.tcl`, `botla_comp.tcl`; pictures in `doc/layout_*.png`), each with a configuration of
 kind analog (`signoff/botla_lna.toml` and the like: DRC, LVS, extraction and one row on the block
-alone). The whole chain simulates their extraction (capacitance only) with each device's fingers
-joined into one m-fold instance, couplings under 0.01 fF lumped to vss
-(`scripts/merge_extracted.tcl`); only the balun is a model. The sequencer is routed by the kit's stock OpenROAD flow (`flow/`, `doc/layout_botla_seq.png`). A real-number
+alone). The whole chain simulates the extraction (capacitance only) of botla_lna, botla_bias,
+botla_injsw and botla_comp, with each device's fingers joined into one m-fold instance and couplings
+under 0.01 fF lumped to vss (`scripts/merge_extracted.tcl`); it simulates botla_det from its
+schematic, as with the detector's extraction the chain's held reference stepped more than its
+budget at ss_hot (signoff/pending, botla_det_in_chain); the balun is a model. The sequencer is routed by the kit's stock OpenROAD flow (`flow/`, `doc/layout_botla_seq.png`). A real-number
 SystemVerilog model of the whole IP for chip-level simulation is in `model/botla.sv`, its
 parameters fitted per corner by the `model` bench (`scripts/model_bench.tcl`).
 
@@ -47,73 +49,92 @@ cause and fix), `crossings.md` and `crossings_notes.md` (the crossings outside C
 
 ## Results
 
-All figures below come from one whole `.ci/run` (`make check`) in a clean clone of commit 655304b
-beside shared/, with an empty HOME, on 2026-12-22, on an otherwise idle machine: SIGNOFF OPEN for
-`signoff/botla.toml` (38 of its 39 spec items met, det_headroom open on `signoff/pending`; faults 3
-of 3 caught), SIGNOFF PASS for `signoff/botla_lna.toml` and `signoff/botla_bias.toml`; 395 of the
-project's own tests passed, 0 failed; CI time 1460 s wall and 9338 s of CPU (156 CPU-minutes) on 8
-cores. Its spec figures are identical to those of the run of commit c6b36c9 (values.csv compared),
-whose faults check had stopped on a fault patch that no longer applied. Source of each figure: the
-LNA and its bias extracted from their layouts (capacitance only), the balun model, injection switch,
-detector and comparator from their schematics, the sequencer co-simulated from its RTL (extracted,
-in the table); the test blocks alone (schematic); the real-number model (model); the sequencer in
-Icarus and routed by the kit's OpenROAD flow. signoff words the status of each transistor row "on
-the schematic" because some of the chip's cells are schematics. The datasheet (`doc/datasheet.md`)
-gives min, typ and max of every row from the same run.
+All figures below come from one whole `.ci/run` (`make check`) in a clean clone of commit 3a610d2
+beside shared/, with an empty HOME, on 2026-12-23: SIGNOFF PASS for `signoff/botla.toml` (40 of its
+40 spec items met; faults 2 of 2 caught), SIGNOFF PASS for `signoff/botla_cross.toml` (5 of 5 spec
+items), `signoff/botla_lna.toml`, `signoff/botla_bias.toml`, `signoff/botla_injsw.toml` and
+`signoff/botla_comp.toml`, and SIGNOFF OPEN for `signoff/botla_det.toml` (det_reading missed on the
+drawn detector alone, on `signoff/pending`); 439 of the project's own tests passed, 0 failed; CI
+time 2189.5 s wall and 10947.8 s of CPU (10794.7 s user + 153.0 s system, 182 CPU-minutes) on 8
+cores. Source of each figure: every transistor block is drawn in Magic, and the chain's rows
+(extracted, in the table) simulate the whole chip with the LNA, its bias, the injection switch and
+the comparator extracted from their layouts (capacitance only), the detector from its schematic (its
+extraction in the chain missed hold_step at ss_hot: signoff/pending, botla_det_in_chain), the balun
+model, and the sequencer co-simulated from its RTL; each drawn block alone on its own extraction
+(extracted, its configuration named); the balun alone (schematic: a model); the real-number model
+(model); the sequencer in Icarus and routed by the kit's OpenROAD flow. signoff words the status of
+each chain row "on the schematic" because some of the chip's cells are not extracted. The datasheet
+(`doc/datasheet.md`) gives min, typ and max of every row from the same run.
 
 | row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| gain (rx_ac.gain_db, least over 2.40-2.48 GHz) | >= 14 dB | 24.28 | 22.47 | 23.23 | 25.46 | extracted |
-| nf (rx_noise.nf_db, greatest over band) | <= 5.5 dB | 3.64 | 4.38 | 2.46 | 3.25 | extracted |
-| s11 (rx_ac.s11_db, greatest over band) | <= -7 dB | -12.63 | -11.98 | -9.57 | -9.10 | extracted |
-| imbalance (rx_ac.imbalance_db) | <= 1 dB | 0.012 | 0.015 | 0.010 | 0.011 | extracted |
-| phase (rx_ac.phase_deg) | 172 to 188 deg | 180.5 | 180.5 | 180.4 | 180.5-180.6 | extracted |
-| imbalance_mismatch, phase_mismatch (20 samples at tt) | 1 dB; 172-188 deg | 0.012-0.273 dB; 180.2-181.1 deg | | | | extracted |
-| stability (rx_stab.mu_min, 0.1-10 GHz) | >= 1 | 1.62 | 1.54 | 1.53 | 1.71 | extracted |
+| gain (rx_ac.gain_db, least over 2.40-2.48 GHz) | >= 14 dB | 23.55 | 21.56 | 22.20 | 24.96 | extracted |
+| nf (rx_noise.nf_db, greatest over band) | <= 5.5 dB | 3.44 | 4.18 | 2.31 | 3.05 | extracted |
+| s11 (rx_ac.s11_db, greatest over band) | <= -7 dB | -11.69 | -11.02 | -8.59 | -11.06 | extracted |
+| imbalance (rx_ac.imbalance_db) | <= 1 dB | 0.020 | 0.025 | 0.019 | 0.018 | extracted |
+| phase (rx_ac.phase_deg) | 172 to 188 deg | 180.4-180.5 | 180.4-180.5 | 180.3 | 180.5 | extracted |
+| imbalance_mismatch, phase_mismatch (20 samples at tt) | 1 dB; 172-188 deg | 0.023-0.284 dB; 180.2-181.1 deg | | | | extracted |
+| stability (rx_stab.mu_min, 0.1-10 GHz) | >= 1 | 1.44 | 1.38 | 1.37 | 1.51 | extracted |
 | power (rx_power.power_mw) | <= 8.4 mW | 6.05 | | | | extracted |
-| ip1db (rx_p1db.ip1db_dbm, stretch) | >= -22 dBm | -17.27 | -17.63 | -17.13 | -18.47 | extracted |
+| ip1db (rx_p1db.ip1db_dbm, stretch) | >= -22 dBm | -16.91 | -17.26 | -16.57 | -18.29 | extracted |
 | startup (bias_startup.start_us) | <= 20 us | 0 | 0 | 0 | 0 | extracted |
 | balun_vplus / balun_vminus (balun model) | 0.8455-0.9345 | 0.880-0.900 / 0.880-0.901 | | | | schematic |
 | balun_phase; balun_q_min / q_max | 183-187 deg; 9.5 / 10.5 | 184.96-185.04; 10.001 / 10.005 | | | | schematic |
 | selftest_typical, selftest (selftest.pass_flag) | 1 | 1 | 1 | 1 | 1 | extracted |
 | selftest_mismatch (5 samples at tt) | 1 | 1 in all 5 | | | | extracted |
 | selftest_time (selftest.flag_us) | <= 2 us | 1.794 | 1.794 | 1.794 | 1.794 | extracted |
-| detector_settle (selftest.settle_us) | <= 0.5 us | 0.144 | 0.236 | 0.484 | 0.096 | extracted |
-| gain_inferred (selftest.gain_error_db) | <= 1.5 dB | 0.32 | 0.58 | 0.39 | 0.22 | extracted |
-| gain_inferred_mismatch (5 samples at tt) | <= 1.5 dB | 0.11-0.56 | | | | extracted |
+| detector_settle (selftest.settle_us) | <= 0.5 us | 0.162 | 0.183 | 0.238 | 0.140 | extracted |
+| gain_inferred (selftest.gain_error_db) | <= 1.5 dB | 0.05 | 0.02 | 0.30 | 0.04 | extracted |
+| gain_inferred_mismatch (5 samples at tt) | <= 1.5 dB | 0.02-0.13 | | | | extracted |
 | decision_low (selftest_edge.pass_low) | 0 | 0 | 0 | 0 | 0 | extracted |
 | decision_high (selftest_edge.pass_high) | 1 | 1 | 1 | 1 | 1 | extracted |
-| model_gain (model.gain_db) | >= 14 dB | 25.60 | | | | model |
-| model_agreement (model.gain_error_db) | <= 1 dB | 0.50 | | | | model against extracted |
+| model_gain (model.gain_db) | >= 14 dB | 24.57 | | | | model |
+| model_agreement (model.gain_error_db) | <= 1 dB | 0.0002 | | | | model against extracted |
 | sequencer_bench, sequencer_reset (seq_tb: failures, unknown outputs) | 0; 0 | 0 of 292 checks; 0 | | | | logic |
 | sequencer_setup, sequencer_hold (seq_flow, slow and fast, 5% derate) | >= 0 ns | 5.50; 0.129 ns | | | | layout |
 | sequencer_route (seq_flow.route_violations) | 0 | 0 | | | | layout |
 | the project's own rows | | | | | | |
-| tran_accuracy (transient against AC gain at 2.44 GHz) | <= 0.2 dB | 0.038 | 0.067 | 0.003 | 0.013 | extracted |
-| injsw_ratio (DR6) | 4.9-5.1 | 4.970 | 5.003 | 4.959 | 5.020 | schematic |
+| tran_accuracy (transient against AC gain at 2.44 GHz) | <= 0.2 dB | 0.056 | 0.084 | 0.125 | 0.036 | extracted |
+| injsw_ratio (DR6, injsw_ratio.ratio) | 4.9-5.1 | 4.981 | 4.948 | 4.954 | 5.023 | extracted |
 | wake (bias_startup.wake_us) | <= 5 us | 0.26 | | | | extracted |
 | no_tone (selftest_notone.pass_notone) | 0 | 0 | 0 | 0 | 0 | extracted |
 | rx_off (selftest_rxoff.pass_notone) | 0 | 0 | | | | extracted |
-| hold_step (selftest.hold_step_mv) | <= 1.5 mV | 0.21 | 1.04 | 1.45 | 0.39 | extracted |
-| det_headroom (det_headroom.headroom_mv) | >= 50 mV | 82.3 | **39.4** | **17.2** | **46.3** | extracted |
-| comp_error (comp_offset.comp_error_mv) | <= 1.5 mV | 1.09 | 0.99 | 0.97 | 1.37 | schematic |
+| hold_step (selftest.hold_step_mv) | <= 1.5 mV | 0.35 | 1.06 | 0.17 | 0.45 | extracted |
+| det_headroom (det_headroom.headroom_mv) | >= 50 mV | 103.7 | 54.8 | 54.4 | 103.3 | extracted |
+| det_loop_pm (det_loop.pm_min_deg) | >= 45 deg | 69.5 | 70.9 | 56.1 | 67.9 | extracted |
+| edge_inferred (selftest_edge.edge_error_db) | <= 0.5 dB | 0.10 | 0.15 | 0.15 | 0.14 | extracted |
+| the crossings (signoff/botla_cross.toml), at ss_cold_hv / ff_hot_lv / ff_cold_wcs / ss_hot_bcs | | ss_cold_hv | ff_hot_lv | ff_cold_wcs | ss_hot_bcs | |
+| gain_cross (rx_ac.gain_db) | >= 14 dB | 23.04 | 22.10 | 22.91 | 21.15 | extracted |
+| s11_cross (rx_ac.s11_db) | <= -7 dB | -8.73 | -8.49 | -7.27 | -7.29 | extracted |
+| nf_cross (rx_noise.nf_db) | <= 5.5 dB | 2.28 | 5.22 | 2.23 | 5.31 | extracted |
+| stability_cross (rx_stab.mu_min) | >= 1 | 1.37 | 1.52 | 1.38 | 1.51 | extracted |
+| injsw_ratio_cross (injsw_ratio.ratio) | 4.9-5.1 | 4.945 | 5.035 | 4.949 | 5.036 | extracted |
+| the drawn blocks alone, each in its own configuration | | tt | ss_hot | ss_cold | ff_cold | |
 | lna_gain (botla_lna alone, signoff/botla_lna.toml) | >= 5 dB | 6.86 | 5.72 | 7.26 | 7.32 | extracted |
 | bias_current (botla_bias alone, signoff/botla_bias.toml) | <= 300 uA | 193 | 182 | 140 | 222 | extracted |
+| injsw_alone_ratio (botla_injsw alone, signoff/botla_injsw.toml) | 4.9-5.1 | 5.003 | 4.994 | 4.946 | 5.079 | extracted |
+| det_reading (botla_det alone, signoff/botla_det.toml) | >= 15 mV | **missed: 11.63** | 19.48 | 16.94 | **missed: 11.32** | extracted |
+| comp_error (botla_comp alone, signoff/botla_comp.toml) | <= 1.5 mV | 1.00 | 1.05 | 0.98 | 1.06 | extracted |
 
-Beside the rows, from the same run: the edge transients read 12.45 / 12.31 / 12.15 / 12.64 dB of RF
-gain where the AC search set 12.5 dB, and 15.44 / 15.30 / 15.14 / 15.62 dB where it set 15.5 dB
-(tt / ss_hot / ss_cold / ff_cold). The gain test's reference reading is 28.2 / 19.7 / 44.8 / 33.1 mV
-and its inject reading 378 / 184 / 526 / 503 mV from zero levels of 0.43 to 0.45 V. One whole-chain
-transient took 338 to 366 s of wall time (selftest, run_s) with the other benches sharing 8 cores,
-and 326 s alone on one core at tt (`signoff sim signoff/botla.toml selftest --corner tt --samples 0`
-on the idle machine: 5 min 31 s for the whole command); the model's gain test took 0.023 s
-(model, run_s). No run needed
-ngspice's transient fallback for its operating point.
+Beside the rows, from the same run: the edge transients read 12.32 / 12.22 / 12.09 / 12.49 dB of RF
+gain where the AC search set 12.5 dB, and 15.30 / 15.21 / 15.09 / 15.47 dB where it set 15.5 dB (tt
+/ ss_hot / ss_cold / ff_cold). The gain test's reference reading is 23.7 / 18.1 / 38.9 / 27.3 mV and
+its inject reading 257 / 122 / 351 / 395 mV from zero levels of 0.46 to 0.50 V. One whole-chain
+transient took 484 to 537 s of wall time (selftest, run_s, four corners and five samples at tt) with
+the other benches sharing 8 cores, and each edge run's transient 393 to 500 s; the model's gain test
+took 0.048 s (model, run_s). No run needed ngspice's transient fallback for its operating point.
 
-Crossings outside CI (`make crossings`, doc/crossings.md, doc/crossings_notes.md): S11 -6.14 dB
-and NF 5.59 dB at ss, 1.08 V, 125 C with bcs passives miss their rows and stand on the pending
-list; every other row is met at the four crossings; the LNA in the kit's RF MOS mode reads 3.81 dB
-of NF at tt and 4.54 dB at ss_hot.
+det_reading, the drawn detector's reading of a 10 mV tone at its threshold on its own extraction,
+is missed at tt and ff_cold and stands on `signoff/pending` (botla_det:spec:det_reading); every
+other row of the run is met.
+
+Crossings in CI (`signoff/botla_cross.toml`, the receive chain's short rows at ss_cold_hv /
+ff_hot_lv / ff_cold_wcs / ss_hot_bcs): gain 23.04 / 22.10 / 22.91 / 21.15 dB, S11 -8.73 / -8.49 /
+-7.27 / -7.29 dB, NF 2.28 / 5.22 / 2.23 / 5.31 dB, mu 1.37 / 1.52 / 1.38 / 1.51 and injsw_ratio
+4.945 / 5.035 / 4.949 / 5.036: every row met, S11 by 0.27 dB at ff_cold_wcs and NF by 0.19 dB at
+ss_hot_bcs. The longer crossings outside CI (`make crossings`: the gain test, comparator, detector
+and start-up at those corners, and the LNA in the kit's RF MOS mode; doc/crossings.md,
+doc/crossings_notes.md) still hold their run on the design of commit c6b36c9.
 
 ## Sign-off
 
