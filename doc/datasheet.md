@@ -193,7 +193,8 @@ With no tone the readings are -0.33 to +0.39 mV (selftest_notone).
 | sequencer_route | seq_flow.route_violations | 0 | 0 | | | layout |
 
 The drawn blocks alone, each in a configuration of its own (DRC, LVS, extraction and its row on the
-block's own extraction; each DRC clean and LVS matched; SIGNOFF PASS but for botla_det.toml, SIGNOFF OPEN on det_reading):
+block's own extraction): each is DRC clean and LVS matched and ends SIGNOFF PASS, but for
+botla_det.toml, SIGNOFF OPEN on det_reading:
 
 | row | figure | limit | min | typ | max | unit | judged at | source |
 |---|---|---|---|---|---|---|---|---|
