@@ -134,7 +134,8 @@ ff_hot_lv / ff_cold_wcs / ss_hot_bcs): gain 23.04 / 22.10 / 22.91 / 21.15 dB, S1
 4.945 / 5.035 / 4.949 / 5.036: every row met, S11 by 0.27 dB at ff_cold_wcs and NF by 0.19 dB at
 ss_hot_bcs. The longer crossings outside CI (`make crossings`: the gain test, comparator, detector
 and start-up at those corners, and the LNA in the kit's RF MOS mode; doc/crossings.md,
-doc/crossings_notes.md) still hold their run on the design of commit c6b36c9.
+doc/crossings_notes.md) were run beside CI on the design of commit 3a610d2: every row they print is
+met (hold_step 1.08 mV at ff_hot_lv the highest, comp_error 0.98 to 1.16 mV).
 
 ## Sign-off
 

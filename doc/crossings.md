@@ -11,269 +11,265 @@ are CI's rows, printed by signoff against these corners; the closing notes of th
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ff_cold_wcs --samples 0 --out build/crossings/run.bias_startup.ff_cold_wcs
 
-- bias_startup ff_cold_wcs: start_us=0, idd_final_ma=4.604, idd_off_ua=0.16394, wake_us=0.3055
+- bias_startup ff_cold_wcs: start_us=0, idd_final_ma=4.604, idd_off_ua=0.16452, wake_us=0.30451
 - row startup, met on the schematic: 0 us (at most 20) at ff_cold_wcs
-- row wake, met on the schematic: 0.305499 us (at most 5) at ff_cold_wcs
+- row wake, met on the schematic: 0.304507 us (at most 5) at ff_cold_wcs
 
 ## bias_startup.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ff_hot_lv --samples 0 --out build/crossings/run.bias_startup.ff_hot_lv
 
-- bias_startup ff_hot_lv: start_us=0, idd_final_ma=6.7125, idd_off_ua=28.367, wake_us=0.20761
+- bias_startup ff_hot_lv: start_us=0, idd_final_ma=6.713, idd_off_ua=28.855, wake_us=0.20782
 - row startup, met on the schematic: 0 us (at most 20) at ff_hot_lv
-- row wake, met on the schematic: 0.207607 us (at most 5) at ff_hot_lv
+- row wake, met on the schematic: 0.207816 us (at most 5) at ff_hot_lv
 
 ## bias_startup.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ss_cold_hv --samples 0 --out build/crossings/run.bias_startup.ss_cold_hv
 
-- bias_startup ss_cold_hv: start_us=0, idd_final_ma=3.9722, idd_off_ua=0.0053267, wake_us=0.32766
+- bias_startup ss_cold_hv: start_us=0, idd_final_ma=3.9722, idd_off_ua=0.0053413, wake_us=0.32918
 - row startup, met on the schematic: 0 us (at most 20) at ss_cold_hv
-- row wake, met on the schematic: 0.327663 us (at most 5) at ss_cold_hv
+- row wake, met on the schematic: 0.329184 us (at most 5) at ss_cold_hv
 
 ## bias_startup.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml bias_startup --corner ss_hot_bcs --samples 0 --out build/crossings/run.bias_startup.ss_hot_bcs
 
-- bias_startup ss_hot_bcs: start_us=0, idd_final_ma=6.1521, idd_off_ua=8.5229, wake_us=0.22451
+- bias_startup ss_hot_bcs: start_us=0, idd_final_ma=6.1521, idd_off_ua=8.5787, wake_us=0.22436
 - row startup, met on the schematic: 0 us (at most 20) at ss_hot_bcs
-- row wake, met on the schematic: 0.224507 us (at most 5) at ss_hot_bcs
+- row wake, met on the schematic: 0.224363 us (at most 5) at ss_hot_bcs
 
 ## comp_offset.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ff_cold_wcs --samples 0 --out build/crossings/run.comp_offset.ff_cold_wcs
 
-- comp_offset ff_cold_wcs: tsw=1.5473e-06, vd0=5.6535e-05, vd1=-5.9325e-06, offset_signed_mv=0.025301, offset_mv=0.025301, vp0=0.40096, vpmax=0.40107, vpmin=0.4007, vdk0=0.00099872, vdkmax=0.0010012, vdkmin=0.00098518, kick_mv=0.2617, kick_diff_mv=0.013544, vh0=0.40021, vh1=0.40053, cmp3=1.32, hold_step_mv=0.3226, cmp_out_step=1, comp_error_mv=1.2114
-- row comp_error, met on the schematic: 1.21145 mV (at most 1.5) at ff_cold_wcs
+- comp_offset ff_cold_wcs: tsw=1.5816e-06, vd0=0.0001287, vd1=6.6041e-05, offset_signed_mv=0.097369, offset_mv=0.097369, vp0=0.40096, vpmax=0.40105, vpmin=0.40067, vdk0=0.00099948, vdkmax=0.0010092, vdkmin=0.00099952, kick_mv=0.2835, kick_diff_mv=0.009703, vh0=0.40013, vh1=0.40024, cmp3=1.32, hold_step_mv=0.1111, cmp_out_step=1, comp_error_mv=1.0782
 
 ## comp_offset.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ff_hot_lv --samples 0 --out build/crossings/run.comp_offset.ff_hot_lv
 
-- comp_offset ff_hot_lv: tsw=1.5474e-06, vd0=4.9429e-05, vd1=-1.3092e-05, offset_signed_mv=0.018169, offset_mv=0.018169, vp0=0.40097, vpmax=0.40107, vpmin=0.40073, vdk0=0.00099462, vdkmax=0.0010057, vdkmin=0.00099396, kick_mv=0.232, kick_diff_mv=0.011031, vh0=0.40024, vh1=0.40074, cmp3=1.08, hold_step_mv=0.4958, cmp_out_step=1, comp_error_mv=1.375
-- row comp_error, met on the schematic: 1.375 mV (at most 1.5) at ff_hot_lv
+- comp_offset ff_hot_lv: tsw=1.585e-06, vd0=0.00012194, vd1=5.9323e-05, offset_signed_mv=0.09063, offset_mv=0.09063, vp0=0.40096, vpmax=0.40104, vpmin=0.40075, vdk0=0.00099466, vdkmax=0.0010013, vdkmin=0.00099473, kick_mv=0.2062, kick_diff_mv=0.0066567, vh0=0.40018, vh1=0.40038, cmp3=1.08, hold_step_mv=0.2026, cmp_out_step=1, comp_error_mv=1.1599
 
 ## comp_offset.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ss_cold_hv --samples 0 --out build/crossings/run.comp_offset.ss_cold_hv
 
-- comp_offset ss_cold_hv: tsw=1.5475e-06, vd0=5.7758e-05, vd1=-4.7142e-06, offset_signed_mv=0.026522, offset_mv=0.026522, vp0=0.40097, vpmax=0.40105, vpmin=0.40076, vdk0=0.00099916, vdkmax=0.0010016, vdkmin=0.00098895, kick_mv=0.2013, kick_diff_mv=0.010212, vh0=0.4002, vh1=0.40032, cmp3=1.32, hold_step_mv=0.1259, cmp_out_step=1, comp_error_mv=1.0126
-- row comp_error, met on the schematic: 1.01263 mV (at most 1.5) at ss_cold_hv
+- comp_offset ss_cold_hv: tsw=1.5833e-06, vd0=0.00012833, vd1=6.5699e-05, offset_signed_mv=0.097014, offset_mv=0.097014, vp0=0.40096, vpmax=0.40104, vpmin=0.40073, vdk0=0.00099924, vdkmax=0.0010075, vdkmin=0.00099929, kick_mv=0.2323, kick_diff_mv=0.0082553, vh0=0.40015, vh1=0.40017, cmp3=1.32, hold_step_mv=0.0186, cmp_out_step=1, comp_error_mv=0.98387
 
 ## comp_offset.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml comp_offset --corner ss_hot_bcs --samples 0 --out build/crossings/run.comp_offset.ss_hot_bcs
 
-- comp_offset ss_hot_bcs: tsw=1.5478e-06, vd0=5.042e-05, vd1=-1.2084e-05, offset_signed_mv=0.019168, offset_mv=0.019168, vp0=0.40097, vpmax=0.40104, vpmin=0.40082, vdk0=0.00098791, vdkmax=0.00099291, vdkmin=0.00098649, kick_mv=0.1521, kick_diff_mv=0.0050028, vh0=0.4002, vh1=0.40039, cmp3=1.08, hold_step_mv=0.1968, cmp_out_step=1, comp_error_mv=1.071
-- row comp_error, met on the schematic: 1.07097 mV (at most 1.5) at ss_hot_bcs
+- comp_offset ss_hot_bcs: tsw=1.5892e-06, vd0=0.00011787, vd1=5.5343e-05, offset_signed_mv=0.086609, offset_mv=0.086609, vp0=0.40097, vpmax=0.40103, vpmin=0.40081, vdk0=0.00099369, vdkmax=0.0010021, vdkmin=0.00099377, kick_mv=0.162, kick_diff_mv=0.0083829, vh0=0.40017, vh1=0.40027, cmp3=1.08, hold_step_mv=0.1015, cmp_out_step=1, comp_error_mv=1.0565
 
 ## det_read.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml det_read --corner ff_cold_wcs --samples 0 --out build/crossings/run.det_read.ff_cold_wcs
 
-- det_read ff_cold_wcs: cal_ant_pin=0.49337, cal_inj_pin=0.92923, vz=0.43254, vr=0.467, vi=0.47388, vsz=0.43303, vsmz=0.053773, vsr=0.44329, vhk0=0.43247, vhk1=0.44064, vpre=0.026249, cmpp=1.32, vdh=0.0069564, cmph=1.32, tset=8.1421e-07, idd=-0.00037255, v_zero=0.43254, read_ref=34.459, read_inj=41.337, settle_us=0.075461, vdiff_high_mv=6.9564, cmp_out_high=1, margin_mv=8.1659, pre_mv=26.249, cmp_pre=1, gain_s_vdet=3.3608, i_offset_ua=2.8476, offset_before_mv=2392.5, power_uw=491.76, vz2=0.43254 and 10 more
+- det_read ff_cold_wcs: cal_ant_pin=0.49475, cal_inj_pin=0.8596, vz=0.49086, vr=0.51853, vi=0.5234, vsz=0.49286, vsmz=0.10411, vsr=0.50423, vhk0=0.49062, vhk1=0.50193, vpre=0.016285, cmpp=1.32, vdh=0.0051918, cmph=1.32, tset=7.9609e-07, idd=-0.00041127, v_zero=0.49086, read_ref=27.672, read_inj=32.546, settle_us=0.057338, vdiff_high_mv=5.1918, cmp_out_high=1, margin_mv=11.315, pre_mv=16.285, cmp_pre=1, gain_s_vdet=2.4331, i_offset_ua=15.364, offset_before_mv=9345.8, power_uw=542.88, vz2=0.49086 and 10 more
 
 ## det_read.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml det_read --corner ff_hot_lv --samples 0 --out build/crossings/run.det_read.ff_hot_lv
 
-- det_read ff_hot_lv: cal_ant_pin=0.49346, cal_inj_pin=0.93725, vz=0.38272, vr=0.39248, vi=0.39374, vsz=0.38283, vsmz=0.042064, vsr=0.38625, vhk0=0.38271, vhk1=0.38757, vpre=0.0045998, cmpp=1.08, vdh=0.00092649, cmph=1.08, tset=8.8499e-07, idd=-0.00034383, v_zero=0.38272, read_ref=9.7576, read_inj=11.012, settle_us=0.14624, vdiff_high_mv=0.92649, cmp_out_high=1, margin_mv=4.8645, pre_mv=4.5998, cmp_pre=1, gain_s_vdet=2.8592, i_offset_ua=-0.20909, offset_before_mv=-149.45, power_uw=371.34, vz2=0.38272 and 10 more
+- det_read ff_hot_lv: cal_ant_pin=0.49451, cal_inj_pin=0.87874, vz=0.44446, vr=0.45251, vi=0.45343, vsz=0.44657, vsmz=0.086378, vsr=0.45014, vhk0=0.44422, vhk1=0.45164, vpre=0.00036767, cmpp=1.08, vdh=0.00054271, cmph=1.08, tset=8.163e-07, idd=-0.00038029, v_zero=0.44446, read_ref=8.0415, read_inj=8.9663, settle_us=0.077551, vdiff_high_mv=0.54271, cmp_out_high=1, margin_mv=7.419, pre_mv=0.36767, cmp_pre=1, gain_s_vdet=2.2527, i_offset_ua=10.854, offset_before_mv=6112.7, power_uw=410.71, vz2=0.44446 and 10 more
 
 ## det_read.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml det_read --corner ss_cold_hv --samples 0 --out build/crossings/run.det_read.ss_cold_hv
 
-- det_read ss_cold_hv: cal_ant_pin=0.49365, cal_inj_pin=0.92925, vz=0.49777, vr=0.53658, vi=0.54443, vsz=0.49784, vsmz=0.047578, vsr=0.50889, vhk0=0.49775, vhk1=0.50596, vpre=0.030387, cmpp=1.32, vdh=0.0079173, cmph=1.32, tset=8.1904e-07, idd=-0.00033138, v_zero=0.49777, read_ref=38.811, read_inj=46.662, settle_us=0.080285, vdiff_high_mv=7.9173, cmp_out_high=1, margin_mv=8.2049, pre_mv=30.387, cmp_pre=1, gain_s_vdet=3.512, i_offset_ua=1.5957, offset_before_mv=1401, power_uw=437.42, vz2=0.49777 and 10 more
+- det_read ss_cold_hv: cal_ant_pin=0.49481, cal_inj_pin=0.85963, vz=0.53956, vr=0.57047, vi=0.57599, vsz=0.54074, vsmz=0.086831, vsr=0.55311, vhk0=0.53958, vhk1=0.55109, vpre=0.01887, cmpp=1.32, vdh=0.00565, cmph=1.32, tset=7.9354e-07, idd=-0.00036646, v_zero=0.53956, read_ref=30.905, read_inj=36.427, settle_us=0.054786, vdiff_high_mv=5.65, cmp_out_high=1, margin_mv=11.507, pre_mv=18.87, cmp_pre=1, gain_s_vdet=2.4977, i_offset_ua=11.341, offset_before_mv=7081.7, power_uw=483.73, vz2=0.53956 and 10 more
 
 ## det_read.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml det_read --corner ss_hot_bcs --samples 0 --out build/crossings/run.det_read.ss_hot_bcs
 
-- det_read ss_hot_bcs: cal_ant_pin=0.49358, cal_inj_pin=0.9371, vz=0.44455, vr=0.45746, vi=0.45902, vsz=0.44411, vsmz=0.037058, vsr=0.44825, vhk0=0.44457, vhk1=0.44927, vpre=0.0078911, cmpp=1.08, vdh=0.001274, cmph=1.08, tset=8.8346e-07, idd=-0.00030356, v_zero=0.44455, read_ref=12.917, read_inj=14.473, settle_us=0.14471, vdiff_high_mv=1.2739, cmp_out_high=1, margin_mv=4.7008, pre_mv=7.8911, cmp_pre=1, gain_s_vdet=3.1202, i_offset_ua=-1.1851, offset_before_mv=-924.44, power_uw=327.85, vz2=0.44455 and 10 more
+- det_read ss_hot_bcs: cal_ant_pin=0.49439, cal_inj_pin=0.87868, vz=0.48058, vr=0.49064, vi=0.49176, vsz=0.48126, vsmz=0.068976, vsr=0.48551, vhk0=0.48051, vhk1=0.48799, vpre=0.0020714, cmpp=1.08, vdh=0.00070707, cmph=1.08, tset=8.1503e-07, idd=-0.00033873, v_zero=0.48058, read_ref=10.058, read_inj=11.178, settle_us=0.076285, vdiff_high_mv=0.70707, cmp_out_high=1, margin_mv=7.4831, pre_mv=2.0714, cmp_pre=1, gain_s_vdet=2.367, i_offset_ua=6.7485, offset_before_mv=3993.5, power_uw=365.83, vz2=0.48058 and 10 more
 
 ## injsw_ratio.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ff_cold_wcs --samples 0 --out build/crossings/run.injsw_ratio.ff_cold_wcs
 
-- injsw_ratio ff_cold_wcs: ref_mag=0.68996, inj_mag=0.14043, ratio=4.9133
-- row injsw_ratio, met on the schematic: 4.91333 (at least 4.9, at most 5.1) at ff_cold_wcs
+- injsw_ratio ff_cold_wcs: ref_mag=0.68393, inj_mag=0.13821, ratio=4.9486
+- row injsw_ratio, met on the schematic: 4.94862 (at least 4.9, at most 5.1) at ff_cold_wcs
 
 ## injsw_ratio.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ff_hot_lv --samples 0 --out build/crossings/run.injsw_ratio.ff_hot_lv
 
-- injsw_ratio ff_hot_lv: ref_mag=0.64941, inj_mag=0.12764, ratio=5.088
-- row injsw_ratio, met on the schematic: 5.08797 (at least 4.9, at most 5.1) at ff_hot_lv
+- injsw_ratio ff_hot_lv: ref_mag=0.64016, inj_mag=0.12715, ratio=5.0346
+- row injsw_ratio, met on the schematic: 5.0346 (at least 4.9, at most 5.1) at ff_hot_lv
 
 ## injsw_ratio.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ss_cold_hv --samples 0 --out build/crossings/run.injsw_ratio.ss_cold_hv
 
-- injsw_ratio ss_cold_hv: ref_mag=0.70512, inj_mag=0.14388, ratio=4.9007
-- row injsw_ratio, met on the schematic: 4.90066 (at least 4.9, at most 5.1) at ss_cold_hv
+- injsw_ratio ss_cold_hv: ref_mag=0.6991, inj_mag=0.14138, ratio=4.945
+- row injsw_ratio, met on the schematic: 4.94497 (at least 4.9, at most 5.1) at ss_cold_hv
 
 ## injsw_ratio.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml injsw_ratio --corner ss_hot_bcs --samples 0 --out build/crossings/run.injsw_ratio.ss_hot_bcs
 
-- injsw_ratio ss_hot_bcs: ref_mag=0.66694, inj_mag=0.13082, ratio=5.098
-- row injsw_ratio, met on the schematic: 5.09803 (at least 4.9, at most 5.1) at ss_hot_bcs
+- injsw_ratio ss_hot_bcs: ref_mag=0.65578, inj_mag=0.13023, ratio=5.0356
+- row injsw_ratio, met on the schematic: 5.03556 (at least 4.9, at most 5.1) at ss_hot_bcs
 
 ## rx_ac.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_ac.ff_cold_wcs
 
-- rx_ac ff_cold_wcs: m1a_vds_v=0.58835, m1b_vds_v=0.58835, m2a_vds_v=0.44513, m2b_vds_v=0.44513, rl_id_v=0.28652, gain_db=23.846, s11_db=-7.8448, imbalance_db=0.010946, phase_deg=180.38..180.41, pin_gate_db=15.862, lna_db=7.9844
-- row gain, met on the schematic: 23.846 dB (at least 14) at ff_cold_wcs
-- row s11, met on the schematic: -7.8448 dB (at most -7) at ff_cold_wcs
-- row imbalance, met on the schematic: 0.0109462 dB (at most 1) at ff_cold_wcs
-- row phase, met on the schematic: 180.412 deg (at least 172, at most 188) at ff_cold_wcs; 2 values from 180.38 to 180.41
+- rx_ac ff_cold_wcs: m1a_vds_v=0.58835, m1b_vds_v=0.58835, m2a_vds_v=0.44513, m2b_vds_v=0.44513, rl_id_v=0.28652, gain_db=22.91, s11_db=-7.2671, imbalance_db=0.020131, phase_deg=180.29..180.32, pin_gate_db=15.519, lna_db=7.3904
+- row gain, met on the schematic: 22.9095 dB (at least 14) at ff_cold_wcs
+- row s11, met on the schematic: -7.26715 dB (at most -7) at ff_cold_wcs
+- row imbalance, met on the schematic: 0.0201314 dB (at most 1) at ff_cold_wcs
+- row phase, met on the schematic: 180.325 deg (at least 172, at most 188) at ff_cold_wcs; 2 values from 180.29 to 180.32
 
 ## rx_ac.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_ac.ff_hot_lv
 
-- rx_ac ff_hot_lv: m1a_vds_v=0.38142, m1b_vds_v=0.38142, m2a_vds_v=0.34763, m2b_vds_v=0.34763, rl_id_v=0.35095, gain_db=22.009, s11_db=-7.2979, imbalance_db=0.015584, phase_deg=180.71..180.73, pin_gate_db=15.049, lna_db=6.9119
-- row gain, met on the schematic: 22.0088 dB (at least 14) at ff_hot_lv
-- row s11, met on the schematic: -7.29788 dB (at most -7) at ff_hot_lv
-- row imbalance, met on the schematic: 0.0155839 dB (at most 1) at ff_hot_lv
-- row phase, met on the schematic: 180.726 deg (at least 172, at most 188) at ff_hot_lv; 2 values from 180.71 to 180.73
+- rx_ac ff_hot_lv: m1a_vds_v=0.38142, m1b_vds_v=0.38142, m2a_vds_v=0.34763, m2b_vds_v=0.34763, rl_id_v=0.35095, gain_db=22.104, s11_db=-8.4918, imbalance_db=0.022621, phase_deg=180.62..180.65, pin_gate_db=15.526, lna_db=6.5064
+- row gain, met on the schematic: 22.104 dB (at least 14) at ff_hot_lv
+- row s11, met on the schematic: -8.49177 dB (at most -7) at ff_hot_lv
+- row imbalance, met on the schematic: 0.0226209 dB (at most 1) at ff_hot_lv
+- row phase, met on the schematic: 180.648 deg (at least 172, at most 188) at ff_hot_lv; 2 values from 180.62 to 180.65
 
 ## rx_ac.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_ac.ss_cold_hv
 
-- rx_ac ss_cold_hv: m1a_vds_v=0.52141, m1b_vds_v=0.52141, m2a_vds_v=0.5517, m2b_vds_v=0.5517, rl_id_v=0.24688, gain_db=24.045, s11_db=-9.7433, imbalance_db=0.0097178, phase_deg=180.36..180.39, pin_gate_db=16.805, lna_db=7.2403
-- row gain, met on the schematic: 24.045 dB (at least 14) at ss_cold_hv
-- row s11, met on the schematic: -9.74331 dB (at most -7) at ss_cold_hv
-- row imbalance, met on the schematic: 0.00971783 dB (at most 1) at ss_cold_hv
-- row phase, met on the schematic: 180.392 deg (at least 172, at most 188) at ss_cold_hv; 2 values from 180.36 to 180.39
+- rx_ac ss_cold_hv: m1a_vds_v=0.52141, m1b_vds_v=0.52141, m2a_vds_v=0.5517, m2b_vds_v=0.5517, rl_id_v=0.24688, gain_db=23.038, s11_db=-8.735, imbalance_db=0.019093, phase_deg=180.27..180.3, pin_gate_db=16.395, lna_db=6.6429
+- row gain, met on the schematic: 23.0375 dB (at least 14) at ss_cold_hv
+- row s11, met on the schematic: -8.73496 dB (at most -7) at ss_cold_hv
+- row imbalance, met on the schematic: 0.0190929 dB (at most 1) at ss_cold_hv
+- row phase, met on the schematic: 180.304 deg (at least 172, at most 188) at ss_cold_hv; 2 values from 180.27 to 180.3
 
 ## rx_ac.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_ac --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_ac.ss_hot_bcs
 
-- rx_ac ss_hot_bcs: m1a_vds_v=0.30306, m1b_vds_v=0.30306, m2a_vds_v=0.45466, m2b_vds_v=0.45466, rl_id_v=0.32228, gain_db=20.878, s11_db=-6.1449, imbalance_db=0.014052, phase_deg=180.68..180.71, pin_gate_db=14.683, lna_db=6.1481
-- row gain, met on the schematic: 20.878 dB (at least 14) at ss_hot_bcs
-- row s11, missed on the schematic: -6.14495 dB (at most -7) at ss_hot_bcs
-- row imbalance, met on the schematic: 0.014052 dB (at most 1) at ss_hot_bcs
-- row phase, met on the schematic: 180.706 deg (at least 172, at most 188) at ss_hot_bcs; 2 values from 180.68 to 180.71
+- rx_ac ss_hot_bcs: m1a_vds_v=0.30306, m1b_vds_v=0.30306, m2a_vds_v=0.45466, m2b_vds_v=0.45466, rl_id_v=0.32228, gain_db=21.148, s11_db=-7.2882, imbalance_db=0.021298, phase_deg=180.6..180.63, pin_gate_db=15.34, lna_db=5.7368
+- row gain, met on the schematic: 21.1476 dB (at least 14) at ss_hot_bcs
+- row s11, met on the schematic: -7.28825 dB (at most -7) at ss_hot_bcs
+- row imbalance, met on the schematic: 0.0212983 dB (at most 1) at ss_hot_bcs
+- row phase, met on the schematic: 180.627 deg (at least 172, at most 188) at ss_hot_bcs; 2 values from 180.6 to 180.63
 
 ## rx_noise.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_noise.ff_cold_wcs
 
-- rx_noise ff_cold_wcs: nf_db=2.3752, pin_gate_db=15.862, rppd_noise_ratio=1
-- row nf, met on the schematic: 2.37516 dB (at most 5.5) at ff_cold_wcs
+- rx_noise ff_cold_wcs: nf_db=2.2332, pin_gate_db=15.519, rppd_noise_ratio=1
+- row nf, met on the schematic: 2.23323 dB (at most 5.5) at ff_cold_wcs
 
 ## rx_noise.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_noise.ff_hot_lv
 
-- rx_noise ff_hot_lv: nf_db=5.49, pin_gate_db=15.049, rppd_noise_ratio=1
-- row nf, met on the schematic: 5.49001 dB (at most 5.5) at ff_hot_lv
+- rx_noise ff_hot_lv: nf_db=5.2233, pin_gate_db=15.526, rppd_noise_ratio=1
+- row nf, met on the schematic: 5.22329 dB (at most 5.5) at ff_hot_lv
 
 ## rx_noise.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_noise.ss_cold_hv
 
-- rx_noise ss_cold_hv: nf_db=2.4289, pin_gate_db=16.805, rppd_noise_ratio=1
-- row nf, met on the schematic: 2.42885 dB (at most 5.5) at ss_cold_hv
+- rx_noise ss_cold_hv: nf_db=2.2829, pin_gate_db=16.395, rppd_noise_ratio=1
+- row nf, met on the schematic: 2.28288 dB (at most 5.5) at ss_cold_hv
 
 ## rx_noise.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_noise --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_noise.ss_hot_bcs
 
-- rx_noise ss_hot_bcs: nf_db=5.5864, pin_gate_db=14.683, rppd_noise_ratio=1
-- row nf, missed on the schematic: 5.58644 dB (at most 5.5) at ss_hot_bcs
+- rx_noise ss_hot_bcs: nf_db=5.3142, pin_gate_db=15.34, rppd_noise_ratio=1
+- row nf, met on the schematic: 5.31422 dB (at most 5.5) at ss_hot_bcs
 
 ## rx_noise.ss_hot_rfmode
 
     signoff sim crossings/botla_rfmode.toml rx_noise --corner ss_hot --samples 0 --out build/crossings/run.rx_noise.ss_hot_rfmode
 
-- rx_noise ss_hot: nf_db=4.5354, pin_gate_db=16.75, rppd_noise_ratio=1
-- row nf, met on the schematic: 4.53536 dB (at most 5.5) at ss_hot
+- rx_noise ss_hot: nf_db=4.3141, pin_gate_db=17.558, rppd_noise_ratio=1
+- row nf, met on the schematic: 4.31414 dB (at most 5.5) at ss_hot
 
 ## rx_noise.tt_rfmode
 
     signoff sim crossings/botla_rfmode.toml rx_noise --corner tt --samples 0 --out build/crossings/run.rx_noise.tt_rfmode
 
-- rx_noise tt: nf_db=3.8073, pin_gate_db=15.755, rppd_noise_ratio=1
-- row nf, met on the schematic: 3.80732 dB (at most 5.5) at tt
+- rx_noise tt: nf_db=3.5848, pin_gate_db=16.713, rppd_noise_ratio=1
+- row nf, met on the schematic: 3.58476 dB (at most 5.5) at tt
 
 ## rx_stab.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ff_cold_wcs --samples 0 --out build/crossings/run.rx_stab.ff_cold_wcs
 
-- rx_stab ff_cold_wcs: mu_min=1.5448, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.54482 (at least 1) at ff_cold_wcs
+- rx_stab ff_cold_wcs: mu_min=1.3806, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.38059 (at least 1) at ff_cold_wcs
 
 ## rx_stab.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ff_hot_lv --samples 0 --out build/crossings/run.rx_stab.ff_hot_lv
 
-- rx_stab ff_hot_lv: mu_min=1.721, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.72099 (at least 1) at ff_hot_lv
+- rx_stab ff_hot_lv: mu_min=1.5192, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.5192 (at least 1) at ff_hot_lv
 
 ## rx_stab.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ss_cold_hv --samples 0 --out build/crossings/run.rx_stab.ss_cold_hv
 
-- rx_stab ss_cold_hv: mu_min=1.5359, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.5359 (at least 1) at ss_cold_hv
+- rx_stab ss_cold_hv: mu_min=1.3744, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.3744 (at least 1) at ss_cold_hv
 
 ## rx_stab.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml rx_stab --corner ss_hot_bcs --samples 0 --out build/crossings/run.rx_stab.ss_hot_bcs
 
-- rx_stab ss_hot_bcs: mu_min=1.7052, mu_min_freq_ghz=10
-- row stability, met on the schematic: 1.70516 (at least 1) at ss_hot_bcs
+- rx_stab ss_hot_bcs: mu_min=1.5084, mu_min_freq_ghz=10
+- row stability, met on the schematic: 1.50844 (at least 1) at ss_hot_bcs
 
 ## selftest.ff_cold_wcs
 
     signoff sim crossings/botla_crossings.toml selftest --corner ff_cold_wcs --samples 0 --out build/crossings/run.selftest.ff_cold_wcs
 
-- selftest ff_cold_wcs: run_s=397, pass_flag=1, flag_us=1.794, settle_us=0.10754, gain_error_db=0.90751, v_zero=0.41068, read_ref_mv=53.912, read_inj_mv=547.83, inferred_db=24.049, rf_gain_db=24.956, ant_mv=12.5, vdiff_min_mv=493.74, vdiff_max_mv=494.11, hold_step_mv=0.06499, decisions=16
+- selftest ff_cold_wcs: run_s=390.2, pass_flag=1, flag_us=1.794, settle_us=0.16244, gain_error_db=0.03367, v_zero=0.4894, read_ref_mv=44.387, read_inj_mv=443.35, inferred_db=23.974, rf_gain_db=23.941, ant_mv=12.726, vdiff_min_mv=399.33, vdiff_max_mv=400.33, hold_step_mv=0.51454, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ff_cold_wcs
 - row selftest, met on the schematic: 1 (at least 1) at ff_cold_wcs
-- row selftest_time, met on the schematic: 1.79397 us (at most 2) at ff_cold_wcs
-- row detector_settle, met on the schematic: 0.107536 us (at most 0.5) at ff_cold_wcs
-- row gain_inferred, met on the schematic: 0.907515 dB (at most 1.5) at ff_cold_wcs
-- row hold_step, met on the schematic: 0.06499 mV (at most 1.5) at ff_cold_wcs
+- row selftest_time, met on the schematic: 1.79396 us (at most 2) at ff_cold_wcs
+- row detector_settle, met on the schematic: 0.16244 us (at most 0.5) at ff_cold_wcs
+- row gain_inferred, met on the schematic: 0.0336697 dB (at most 1.5) at ff_cold_wcs
+- row hold_step, met on the schematic: 0.514537 mV (at most 1.5) at ff_cold_wcs
 
 ## selftest.ff_hot_lv
 
     signoff sim crossings/botla_crossings.toml selftest --corner ff_hot_lv --samples 0 --out build/crossings/run.selftest.ff_hot_lv
 
-- selftest ff_hot_lv: run_s=395.77, pass_flag=1, flag_us=1.794, settle_us=0.15342, gain_error_db=0.39362, v_zero=0.42791, read_ref_mv=14.647, read_inj_mv=120.81, inferred_db=23.143, rf_gain_db=22.749, ant_mv=12.705, vdiff_min_mv=105.39, vdiff_max_mv=106.2, hold_step_mv=0.62396, decisions=16
+- selftest ff_hot_lv: run_s=422.7, pass_flag=1, flag_us=1.794, settle_us=0.15159, gain_error_db=0.15041, v_zero=0.44659, read_ref_mv=13.435, read_inj_mv=92.55, inferred_db=22.361, rf_gain_db=22.511, ant_mv=12.481, vdiff_min_mv=77.9, vdiff_max_mv=79.708, hold_step_mv=1.0811, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ff_hot_lv
 - row selftest, met on the schematic: 1 (at least 1) at ff_hot_lv
 - row selftest_time, met on the schematic: 1.794 us (at most 2) at ff_hot_lv
-- row detector_settle, met on the schematic: 0.153422 us (at most 0.5) at ff_hot_lv
-- row gain_inferred, met on the schematic: 0.39362 dB (at most 1.5) at ff_hot_lv
-- row hold_step, met on the schematic: 0.623959 mV (at most 1.5) at ff_hot_lv
+- row detector_settle, met on the schematic: 0.151588 us (at most 0.5) at ff_hot_lv
+- row gain_inferred, met on the schematic: 0.150411 dB (at most 1.5) at ff_hot_lv
+- row hold_step, met on the schematic: 1.08107 mV (at most 1.5) at ff_hot_lv
 
 ## selftest.ss_cold_hv
 
     signoff sim crossings/botla_crossings.toml selftest --corner ss_cold_hv --samples 0 --out build/crossings/run.selftest.ss_cold_hv
 
-- selftest ss_cold_hv: run_s=411.38, pass_flag=1, flag_us=1.794, settle_us=0.10941, gain_error_db=0.26891, v_zero=0.46484, read_ref_mv=49.861, read_inj_mv=614.46, inferred_db=24.887, rf_gain_db=25.156, ant_mv=11.551, vdiff_min_mv=564.18, vdiff_max_mv=564.39, hold_step_mv=0.384, decisions=16
+- selftest ss_cold_hv: run_s=480.4, pass_flag=1, flag_us=1.794, settle_us=0.16865, gain_error_db=0.087113, v_zero=0.5375, read_ref_mv=40.836, read_inj_mv=428.14, inferred_db=24.185, rf_gain_db=24.098, ant_mv=11.84, vdiff_min_mv=387.61, vdiff_max_mv=388.23, hold_step_mv=0.36547, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ss_cold_hv
 - row selftest, met on the schematic: 1 (at least 1) at ss_cold_hv
 - row selftest_time, met on the schematic: 1.794 us (at most 2) at ss_cold_hv
-- row detector_settle, met on the schematic: 0.109406 us (at most 0.5) at ss_cold_hv
-- row gain_inferred, met on the schematic: 0.268913 dB (at most 1.5) at ss_cold_hv
-- row hold_step, met on the schematic: 0.384005 mV (at most 1.5) at ss_cold_hv
+- row detector_settle, met on the schematic: 0.168654 us (at most 0.5) at ss_cold_hv
+- row gain_inferred, met on the schematic: 0.0871134 dB (at most 1.5) at ss_cold_hv
+- row hold_step, met on the schematic: 0.365469 mV (at most 1.5) at ss_cold_hv
 
 ## selftest.ss_hot_bcs
 
     signoff sim crossings/botla_crossings.toml selftest --corner ss_hot_bcs --samples 0 --out build/crossings/run.selftest.ss_hot_bcs
 
-- selftest ss_hot_bcs: run_s=289.34, pass_flag=1, flag_us=1.794, settle_us=0.301, gain_error_db=1.4545, v_zero=0.4813, read_ref_mv=13.121, read_inj_mv=121.52, inferred_db=23.646, rf_gain_db=22.192, ant_mv=12.474, vdiff_min_mv=107.5, vdiff_max_mv=108.08, hold_step_mv=0.49451, decisions=16
+- selftest ss_hot_bcs: run_s=333.9, pass_flag=1, flag_us=1.794, settle_us=0.1546, gain_error_db=0.1848, v_zero=0.48206, read_ref_mv=14.882, read_inj_mv=93.427, inferred_db=21.958, rf_gain_db=22.142, ant_mv=12.101, vdiff_min_mv=77.526, vdiff_max_mv=78.83, hold_step_mv=0.96307, decisions=16
 - row selftest_typical, met on the schematic: 1 (at least 1) at ss_hot_bcs
 - row selftest, met on the schematic: 1 (at least 1) at ss_hot_bcs
 - row selftest_time, met on the schematic: 1.79405 us (at most 2) at ss_hot_bcs
-- row detector_settle, met on the schematic: 0.301001 us (at most 0.5) at ss_hot_bcs
-- row gain_inferred, met on the schematic: 1.45449 dB (at most 1.5) at ss_hot_bcs
-- row hold_step, met on the schematic: 0.494507 mV (at most 1.5) at ss_hot_bcs
+- row detector_settle, met on the schematic: 0.154603 us (at most 0.5) at ss_hot_bcs
+- row gain_inferred, met on the schematic: 0.184796 dB (at most 1.5) at ss_hot_bcs
+- row hold_step, met on the schematic: 0.963072 mV (at most 1.5) at ss_hot_bcs
 

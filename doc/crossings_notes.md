@@ -6,7 +6,16 @@ crossings/botla_crossings.toml: ss_cold_hv (ss, 1.32 V, -40 C, wcs passives), ff
 125 C, bcs: the most leakage on the held reference, DR10), ff_cold_wcs (ff, 1.32 V, -40 C, wcs) and
 ss_hot_bcs (ss, 1.08 V, 125 C, bcs): passives against transistors. And the LNA's transistors in
 the kit's RF MOS mode (crossings/botla_rfmode.toml: rfmode=1 on the extracted LNA's devices) for the
-noise figure at tt and ss_hot. The figures below are from the run of 2026-12-22 (`make crossings
+noise figure at tt and ss_hot. The latest run is of 2026-12-23 (`make crossings CROSS_JOBS=2`, beside the CI run of commit
+3a610d2, on that design: LNA, bias, injection switch and comparator extracted, the detector's
+schematic). Every row it printed is met: S11 -8.74 / -8.49 / -7.27 / -7.29 dB and NF 2.28 / 5.22 /
+2.23 / 5.31 dB at ss_cold_hv / ff_hot_lv / ff_cold_wcs / ss_hot_bcs (ctune 13.35 um, R12 mended);
+injsw_ratio 4.945 / 5.035 / 4.949 / 5.036; the gain test passes at all four with hold_step 0.37 /
+1.08 / 0.51 / 0.96 mV and gain error 0.09 / 0.15 / 0.03 / 0.18 dB; the comparator alone reads
+comp_error 0.98 / 1.16 / 1.08 / 1.06 mV (its row is judged in signoff/botla_comp.toml at CI's
+corners, so here it is a figure). The notes below are of the earlier run.
+
+The figures below are from the run of 2026-12-22 (`make crossings
 CROSS_JOBS=3`) on the design of commit c6b36c9: LNA and bias extracted, the other blocks
 schematics; every run with `--samples 0`.
 

@@ -112,7 +112,7 @@ ff_cold (1.32 V, -40 C, bcs). Mismatch: fixed-seed samples at tt, as the row say
 
 | mode | rx_en | gain test | supply current | source and run |
 |---|---|---|---|---|
-| power-down | 0 | idle | 1.15 uA at tt; 0.004 (ss_cold) to 8.54 uA (ss_hot) over the corners; up to 28 uA at ff, 1.08 V, 125 C (crossing ff_hot_lv, doc/crossings.md, design of commit c6b36c9) | extracted; bias_startup (idd_off_ua) in the CI run |
+| power-down | 0 | idle | 1.15 uA at tt; 0.004 (ss_cold) to 8.54 uA (ss_hot) over the corners; up to 28.9 uA at ff, 1.08 V, 125 C (crossing ff_hot_lv, doc/crossings.md, run beside CI on 3a610d2) | extracted; bias_startup (idd_off_ua) in the CI run |
 | receive | 1 | idle | 5.04 mA at tt (6.05 mW at 1.2 V); 3.57 (ss_cold) to 5.84 mA (ff_cold) over the corners | extracted; tt: rx_power in the CI run; corners: bias_startup (idd_final_ma) in the CI run |
 | gain test | 1 | running (det_en = 1, about 1.8 us) | receive current + 0.38 mA at tt | extracted, detector schematic (the model bench's detector run, `model` in the CI run) |
 
