@@ -56,7 +56,8 @@ items), `signoff/botla_lna.toml`, `signoff/botla_bias.toml`, `signoff/botla_injs
 `signoff/botla_comp.toml`, and SIGNOFF OPEN for `signoff/botla_det.toml` (det_reading missed on the
 drawn detector alone, on `signoff/pending`); 439 of the project's own tests passed, 0 failed; CI
 time 2189.5 s wall and 10947.8 s of CPU (10794.7 s user + 153.0 s system, 182 CPU-minutes) on 8
-cores. Source of each figure: every transistor block is drawn in Magic, and the chain's rows
+cores, with `make crossings` running two jobs beside it (both over the 30-minute and 180-CPU-minute
+budget in that loaded run). Source of each figure: every transistor block is drawn in Magic, and the chain's rows
 (extracted, in the table) simulate the whole chip with the LNA, its bias, the injection switch and
 the comparator extracted from their layouts (capacitance only), the detector from its schematic (its
 extraction in the chain missed hold_step at ss_hot: signoff/pending, botla_det_in_chain), the balun
