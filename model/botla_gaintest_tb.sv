@@ -9,10 +9,14 @@
 // The `model` bench (scripts/model_bench.tcl) writes that file from its block runs at the
 // corner. P_RX_EN = 0 runs the test with the receiver off; -DBOTLA_FORCE_VOTES=N forces the
 // comparator to N ones of the 16 decision samples (a check of the vote count, not a model run).
+// -DBOTLA_DEFAULTS compiles botla_top with no parameter given, so the model runs on the defaults
+// written in model/botla.sv; the file then needs only P_ANT_V, P_VDD and P_F_HZ (a model
+// parameter in it is not read), and a bare botla, also on its own defaults, runs beside it.
 //
 // Figures:
 //   gain_db          20 log10(|outp - outn| / ant) of the model at P_F_HZ, read at the flag
 //                    (not printed with no tone or no output)
+//   bare_gain_db     the same of the bare botla (with -DBOTLA_DEFAULTS only)
 //   pass_flag        the sequencer's pass at done
 //   flag_us          done's rise less start's rise, us
 //   read_ref_mv      the held reference reading: vhold at hold's rise before the inject phase,
@@ -30,6 +34,19 @@ module botla_gaintest_tb;
     logic rx_en, clk, rst_n, start;
     logic done, pass;
 
+`ifdef BOTLA_DEFAULTS
+    botla_top dut (
+        .ant(ant), .f_hz(f_hz), .vdd(vdd), .outp(outp), .outn(outn),
+        .rx_en(rx_en), .clk(clk), .rst_n(rst_n), .start(start), .done(done), .pass(pass)
+    );
+    // the module alone on its own defaults: receive chain only, the test inputs low
+    real outp_bare, outn_bare;
+    botla u_bare (
+        .ant(ant), .f_hz(f_hz), .outp(outp_bare), .outn(outn_bare), .rx_en(rx_en),
+        .det_en(1'b0), .zero(1'b0), .sel_ref(1'b0), .sel_inj(1'b0), .hold(1'b0), .cmp_clk(1'b0),
+        .cmp(), .vdd(vdd)
+    );
+`else
     botla_top #(
         .GAIN_2G40_DB(P_GAIN_2G40_DB), .GAIN_2G44_DB(P_GAIN_2G44_DB), .GAIN_2G48_DB(P_GAIN_2G48_DB),
         .INJ_RATIO(P_INJ_RATIO), .K_DET(P_K_DET), .V_ZERO(P_V_ZERO), .TAU_DET(P_TAU_DET),
@@ -41,6 +58,7 @@ module botla_gaintest_tb;
         .ant(ant), .f_hz(f_hz), .vdd(vdd), .outp(outp), .outn(outn),
         .rx_en(rx_en), .clk(clk), .rst_n(rst_n), .start(start), .done(done), .pass(pass)
     );
+`endif
 
     // 32 MHz clock
     initial clk = 1'b0;
@@ -70,6 +88,10 @@ module botla_gaintest_tb;
         end
         if (ant > 0.0 && outp - outn > 0.0)
             $display("gain_db = %.6f", 20.0 * $log10((outp - outn) / ant));
+`ifdef BOTLA_DEFAULTS
+        if (ant > 0.0 && outp_bare - outn_bare > 0.0)
+            $display("bare_gain_db = %.6f", 20.0 * $log10((outp_bare - outn_bare) / ant));
+`endif
         $display("pass_flag = %0d", pass);
         $display("flag_us = %.6f", (t_done - t_start) * 1e-3);
         $display("read_ref_mv = %.6f", 1e3 * (v_ref - v_zero));

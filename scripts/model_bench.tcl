@@ -22,11 +22,14 @@
 #      gain test in Icarus (model/botla_gaintest_tb.sv: -30 dBm available at 2.44 GHz, start,
 #      wait for done).
 #   3. Figures "name = number": gain_db (the model's own 20 log10(|outp - outn| / ant) at 2.44 GHz
-#      in that run), gain_error_db (|gain_db - the whole chip's AC gain at 2.44 GHz|: what the
-#      test blocks' load, left out of the model's gain, costs), the model's
+#      in that run), gain_error_db (|gain_db - the whole chip's AC gain at 2.44 GHz|), the model's
 #      pass_flag, gain_inferred_db, flag_us, the parameters, and the run times run_s (the model)
 #      and blocks_s (the ngspice runs); beside them interp_error_db, the greater |model gain - AC
 #      gain| at 2.42 and 2.46 GHz (two more model runs at those frequencies).
+#   4. The model as shipped: model/botla.sv compiled with its own defaults (botla_top, and botla
+#      alone beside it), the gain test run at 2.44 GHz with the fitted tone: default_gain_db,
+#      default_bare_gain_db, default_pass_flag, and default_gain_error_db, the larger of the two
+#      |default gain - the whole chip's AC gain at 2.44 GHz|.
 # Any simulation that fails, or a figure that can't be read, ends the bench with exit 1.
 #
 #   tclsh scripts/model_bench.tcl                         the bench
@@ -34,6 +37,8 @@
 #                                                         (prints the parameters; tests)
 #   tclsh scripts/model_bench.tcl model PARAMS DIR [DEFINES..]  the model's gain test alone on a
 #                                                         parameter file, in DIR (tests, sweeps)
+#   tclsh scripts/model_bench.tcl defaults MODEL DIR CHIP_GAIN_DB   step 4 alone on the model file
+#                                                         MODEL, a 10 mV tone at 1.2 V (tests)
 
 # the project's root: the folder above this script's (the bench starts there; tests may not)
 set script_dir [file dirname [file normalize [info script]]]
@@ -392,7 +397,9 @@ proc params_text {p vdd} {
 
 # Compile and run the model's gain test on a parameter file; returns {figures seconds}.
 # defines: extra iverilog options (-DNAME=VALUE, -Pbotla_gaintest_tb.P_NAME=VALUE).
-proc run_model {params dir {defines {}}} {
+proc run_model {params dir {defines {}} {model ""}} {
+    if {$model eq ""} { set model [file join $::root model botla.sv] }
+    if {![file readable $model]} { fail "can't read the model $model" }
     set dir [file normalize $dir]
     set params [file normalize $params]
     file mkdir $dir
@@ -401,7 +408,7 @@ proc run_model {params dir {defines {}}} {
     }
     set t0 [clock milliseconds]
     set vvp [file join $dir botla_gaintest.vvp]
-    set srcs [list [file join $::root model botla_gaintest_tb.sv] [file join $::root model botla.sv] \
+    set srcs [list [file join $::root model botla_gaintest_tb.sv] [file normalize $model] \
         [file join $::root rtl botla_seq.sv]]
     # compiled and run in dir, so the include is the parameter file there and no other
     set here [pwd]
@@ -422,6 +429,27 @@ proc print_model_figures {fm} {
         if {$n in {gain_db gain_inferred_db} && ![dict exists $fm $n]} { continue }
         puts [format "%s = %s" $n [need $fm $n "the model"]]
     }
+}
+
+# The model on its own defaults (step 4): the gain test of botla_top with no parameter given, and
+# a bare botla, in dir; the tone ant_v (V peak at the pin) at 2.44 GHz, supply vdd. Prints the
+# figures and returns default_gain_error_db.
+proc run_defaults {model dir chip_db ant_v vdd} {
+    if {![string is double -strict $chip_db]} { fail "the chip's gain $chip_db is not a number" }
+    file mkdir $dir
+    set pfile [file join [file normalize $dir] botla_model_params.svh]
+    write_file $pfile [join [list "// botla_model_params.svh: the gain test's stimulus alone (the model on its defaults)" \
+        [format "parameter real P_ANT_V = %.9g;" $ant_v] [format "parameter real P_VDD = %.6g;" $vdd] \
+        "parameter real P_F_HZ = 2.44e9;"] \n]
+    lassign [run_model $pfile $dir [list -DBOTLA_DEFAULTS] $model] fm -
+    set g [need $fm gain_db "the model on its defaults"]
+    set gb [need $fm bare_gain_db "the model on its defaults"]
+    set e [expr {max(abs($g - $chip_db), abs($gb - $chip_db))}]
+    puts [format "default_gain_db = %.6f" $g]
+    puts [format "default_bare_gain_db = %.6f" $gb]
+    puts [format "default_pass_flag = %d" [need $fm pass_flag "the model on its defaults"]]
+    puts [format "default_gain_error_db = %.6f" $e]
+    return $e
 }
 
 proc bench {} {
@@ -476,6 +504,7 @@ proc bench {} {
         set ie [expr {max($ie, $e)}]
     }
     puts [format "interp_error_db = %.6f" $ie]
+    run_defaults [file join $::root model botla.sv] [file join $dir model_defaults] $g_tr [dict get $p ANT_V] $vdd
     puts [format "blocks_s = %.1f" $blocks_s]
     puts [format "run_s = %.3f" $run_s]
 }
@@ -493,6 +522,10 @@ if {$mode eq "fit"} {
     lassign [run_model $params $dir [lrange $argv 3 end]] fm secs
     print_model_figures $fm
     puts [format "run_s = %.3f" $secs]
+} elseif {$mode eq "defaults"} {
+    lassign $argv - model dir chip
+    if {$model eq "" || $dir eq "" || $chip eq ""} { fail "usage: model_bench.tcl defaults MODEL DIR CHIP_GAIN_DB" }
+    run_defaults $model $dir $chip 0.01 1.2
 } elseif {$mode eq ""} {
     bench
 } else {

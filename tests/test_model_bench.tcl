@@ -111,3 +111,45 @@ lassign [run_script $mb model $tmp/garbled.svh $tmp/mbad] code out
 check "model fails on a garbled parameter file" [expr {$code != 0}] $out
 lassign [run_script $mb model $tmp/none.svh $tmp/mnone] code out
 check "model fails on a missing parameter file" [expr {$code != 0}] $out
+
+# ---- the model on its own defaults (the shipped file, no parameter file)
+# a copy of model/botla.sv whose gain defaults are set to bare_db in botla and top_db in botla_top
+proc model_copy {name bare_db top_db} {
+    set fh [open [file join $::root model botla.sv]]
+    set text [read $fh]
+    close $fh
+    set cut [string first "module botla_top" $text]
+    set bare [string range $text 0 [expr {$cut - 1}]]
+    set top [string range $text $cut end]
+    set nb [regsub -all {(GAIN_2G4[048]_DB\s*=\s*)[-0-9.]+} $bare "\\1$bare_db" bare]
+    set nt [regsub -all {(GAIN_2G4[048]_DB\s*=\s*)[-0-9.]+} $top "\\1$top_db" top]
+    if {$nb != 3 || $nt != 3} { error "model_copy: $nb and $nt gain defaults found, not 3 and 3" }
+    set path [file join $::tmp $name]
+    set fh [open $path w]
+    puts -nonewline $fh "$bare$top"
+    close $fh
+    return $path
+}
+set m22 [model_copy botla_22.sv 22.0 22.0]
+foreach {chip dir} {21.5 below 22.5 above} {
+    lassign [run_script $mb defaults $m22 $tmp/d$dir $chip] code out
+    set f [figures $out]
+    check "model defaults: 22 dB against a chip $dir at $chip dB reads 0.5 dB" [expr {$code == 0 && [near [dict get $f default_gain_db] 22.0 1e-4] && [near [dict get $f default_gain_error_db] 0.5 1e-4]}] $out
+}
+# the worse of the two modules, in both orders
+foreach {bare top} {22.0 23.0 23.0 22.0} {
+    lassign [run_script $mb defaults [model_copy botla_b$bare.sv $bare $top] $tmp/dw$bare 22.0] code out
+    set f [figures $out]
+    check "model defaults: botla $bare dB, botla_top $top dB against 22 dB reads 1 dB" [expr {$code == 0 && [near [dict get $f default_gain_db] $top 1e-4] && [near [dict get $f default_bare_gain_db] $bare 1e-4] && [near [dict get $f default_gain_error_db] 1.0 1e-4]}] $out
+}
+# the shipped file: its gain is its own GAIN_2G44_DB default, in both modules
+set fh [open [file join $::root model botla.sv]]
+set shipped [regexp -all -inline {GAIN_2G44_DB\s*=\s*([-0-9.]+)} [read $fh]]
+close $fh
+lassign [run_script $mb defaults [file join $::root model botla.sv] $tmp/dship 20.0] code out
+set f [figures $out]
+check "model defaults: the shipped file reads its own 2.44 GHz defaults" [expr {$code == 0 && [llength $shipped] == 4 && [near [dict get $f default_gain_db] [lindex $shipped 3] 1e-4] && [near [dict get $f default_bare_gain_db] [lindex $shipped 1] 1e-4]}] "$shipped $out"
+lassign [run_script $mb defaults $tmp/no_such.sv $tmp/dnone 22.0] code out
+check "model defaults fail on a missing model file" [expr {$code != 0}] $out
+lassign [run_script $mb defaults $m22 $tmp/dgarbled twenty] code out
+check "model defaults fail on a garbled chip gain" [expr {$code != 0}] $out
