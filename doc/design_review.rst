@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit (DR1 to DR13, then two cases read from the plan and the
-specification), again on the first whole chain (R1 to R9), on the drawn core (R10 to R16) and on
-the plan's next two stages (B1 to B5). Every finding is listed below with its failing case, its
+specification), again on the first whole chain (R1 to R9), on the drawn core (R10 to R16), on the shipped
+model (R17) and on the plan's next two stages (B1 to B5). Every finding is listed below with its failing case, its
 severity, the fix or the reason for none, the run or test that covers it and its result.
 
 Severity: **high**, the product would miss a requirement or the gain test would give a wrong flag;
@@ -224,6 +224,12 @@ the row says schematic; the corners are given as tt / ss_hot / ss_cold / ff_cold
      - row det_loop_pm (45 degrees or more) at every corner; the margin measure on known loops
        (tests/test_det_loop.tcl)
      - det_loop_pm 69.5 / 70.9 / 56.1 / 67.9 deg (CI, the detector's schematic); 61.4 to 71.4 deg with the drawn detector (run of commit 622f7b0)
+   * - R17
+     - model/botla.sv on its own defaults read 1.03 dB from the chip at tt
+     - high
+     - defaults set from the model bench's tt fit of the current design
+     - row model_defaults
+     - 0.003 dB (``signoff sim``, tt)
    * - B1
      - with one ctune the bypass path has no match (S11 -1.05 dB) and its gates see +-0.65 V
      - high

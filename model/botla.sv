@@ -3,11 +3,12 @@
 //
 // The tone is carried as its amplitude (V peak) at its frequency, not as a waveform. Each
 // parameter is named as the datasheet names it; the defaults are the typical corner's (tt:
-// process tt, 1.2 V, 27 C), rounded from the block runs of the `model` bench
-// (scripts/model_bench.tcl, `signoff sim signoff/botla.toml model --corner tt`: drawn LNA and
-// bias extracted, the other blocks schematic). Other corners override them with a parameter
-// file written by that bench (-D/-P, never by editing this file). The parameters hold at the
-// supply of the corner they were fitted at; vdd is only checked against 1.08 to 1.32 V.
+// process tt, 1.2 V, 27 C), rounded from the `model` bench's fit (scripts/model_bench.tcl,
+// `signoff sim signoff/botla.toml model --corner tt`, 2026-12-23) on the design of commit
+// 3a610d2: LNA, bias, injection switch and comparator extracted, the detector schematic, the
+// balun model. Other corners override them with a parameter file written by that bench (-D/-P,
+// never by editing this file). The parameters hold at the supply of the corner they were fitted
+// at; vdd is only checked against 1.08 to 1.32 V.
 //
 // Receive chain (botla_rx: ctune, balun, LNA, bias), rx_en = 1:
 //     G(f)  = GAIN_2G40_DB, GAIN_2G44_DB, GAIN_2G48_DB at 2.40, 2.44, 2.48 GHz, linear in dB
@@ -42,24 +43,24 @@
 //     rx_en = 0: I_OFF;  rx_en = 1: I_RX, plus I_TEST while det_en = 1.
 // The analog state steps every STEP_NS (a few ns: the detector's time constant is tens of ns).
 module botla #(
-    parameter real GAIN_2G40_DB = 25.60,    // pin-to-output voltage gain at 2.40 GHz, dB
-    parameter real GAIN_2G44_DB = 25.60,    // at 2.44 GHz, dB
-    parameter real GAIN_2G48_DB = 24.73,    // at 2.48 GHz, dB
-    parameter real INJ_RATIO    = 4.970,    // injection ratio: ant->det over (outp - outn)->det
-    parameter real K_DET        = 228.4,    // detector conversion gain: reading = K A^2, 1/V
-    parameter real V_ZERO       = 0.4414,   // detector zero level (vdet in the zero phase), V
-    parameter real TAU_DET      = 60.2e-9,  // detector first-order time constant, s
-    parameter real TAU_ZERO     = 35e-9,    // the same for the rise to the zero level, s
-    parameter real T_WAKE       = 38e-9,    // dead time from det_en's rise to that rise, s
-    parameter real VDET_MAX     = 1.197,    // ceiling of vdet (clipping), V
-    parameter real V_MARGIN     = 6.38e-3,  // no-tone margin: vhold's kick when zero falls, V
-    parameter real HOLD_DROOP   = -131.0,    // hold droop rate, V/s (positive = vhold falls)
-    parameter real CMP_OFFSET   = 25e-6,    // comparator input offset (vdet - vhold), V
+    parameter real GAIN_2G40_DB = 24.90,    // pin-to-output voltage gain at 2.40 GHz, dB
+    parameter real GAIN_2G44_DB = 24.57,    // at 2.44 GHz, dB
+    parameter real GAIN_2G48_DB = 23.55,    // at 2.48 GHz, dB
+    parameter real INJ_RATIO    = 4.981,    // injection ratio: ant->det over (outp - outn)->det
+    parameter real K_DET        = 177.4,    // detector conversion gain: reading = K A^2, 1/V
+    parameter real V_ZERO       = 0.4888,   // detector zero level (vdet in the zero phase), V
+    parameter real TAU_DET      = 53.0e-9,  // detector first-order time constant, s
+    parameter real TAU_ZERO     = 33.8e-9,  // the same for the rise to the zero level, s
+    parameter real T_WAKE       = 16.1e-9,  // dead time from det_en's rise to that rise, s
+    parameter real VDET_MAX     = 1.200,    // ceiling of vdet (clipping), V
+    parameter real V_MARGIN     = 9.33e-3,  // no-tone margin: vhold's kick when zero falls, V
+    parameter real HOLD_DROOP   = -86.9,    // hold droop rate, V/s (positive = vhold falls)
+    parameter real CMP_OFFSET   = 101e-6,   // comparator input offset (vdet - vhold), V
     parameter real CMP_NOISE    = 66e-6,    // comparator input noise, V rms (an estimate: kT/C of both inputs)
     parameter int  CMP_SEED     = 1,        // seed of the comparator noise
     parameter real I_RX         = 5.043e-3, // supply current, receive mode, A
-    parameter real I_TEST       = 0.338e-3, // added supply current in test mode (det_en = 1), A
-    parameter real I_OFF        = 1.15e-6,   // supply current with rx_en = 0, A
+    parameter real I_TEST       = 0.383e-3, // added supply current in test mode (det_en = 1), A
+    parameter real I_OFF        = 1.15e-6,  // supply current with rx_en = 0, A
     parameter real STEP_NS      = 2.0       // time step of the analog state, ns
 ) (
     input  real  ant,        // tone amplitude at the antenna pin, V peak, at frequency f_hz (0 = no tone)
@@ -154,23 +155,23 @@ endmodule
 
 // botla_top: the model with the sequencer (rtl/botla_seq.sv, unchanged).
 module botla_top #(
-    parameter real GAIN_2G40_DB = 25.60,
-    parameter real GAIN_2G44_DB = 25.60,
-    parameter real GAIN_2G48_DB = 24.73,
-    parameter real INJ_RATIO    = 4.970,
-    parameter real K_DET        = 228.4,
-    parameter real V_ZERO       = 0.4414,
-    parameter real TAU_DET      = 60.2e-9,
-    parameter real TAU_ZERO     = 35e-9,
-    parameter real T_WAKE       = 38e-9,
-    parameter real VDET_MAX     = 1.197,
-    parameter real V_MARGIN     = 6.38e-3,
-    parameter real HOLD_DROOP   = -131.0,
-    parameter real CMP_OFFSET   = 25e-6,
+    parameter real GAIN_2G40_DB = 24.90,
+    parameter real GAIN_2G44_DB = 24.57,
+    parameter real GAIN_2G48_DB = 23.55,
+    parameter real INJ_RATIO    = 4.981,
+    parameter real K_DET        = 177.4,
+    parameter real V_ZERO       = 0.4888,
+    parameter real TAU_DET      = 53.0e-9,
+    parameter real TAU_ZERO     = 33.8e-9,
+    parameter real T_WAKE       = 16.1e-9,
+    parameter real VDET_MAX     = 1.200,
+    parameter real V_MARGIN     = 9.33e-3,
+    parameter real HOLD_DROOP   = -86.9,
+    parameter real CMP_OFFSET   = 101e-6,
     parameter real CMP_NOISE    = 66e-6,
     parameter int  CMP_SEED     = 1,
     parameter real I_RX         = 5.043e-3,
-    parameter real I_TEST       = 0.338e-3,
+    parameter real I_TEST       = 0.383e-3,
     parameter real I_OFF        = 1.15e-6,
     parameter real STEP_NS      = 2.0
 ) (

@@ -39,7 +39,8 @@ under 0.01 fF lumped to vss (`scripts/merge_extracted.tcl`); it simulates botla_
 schematic, as with the detector's extraction the chain's held reference stepped more than its
 budget at ss_hot (signoff/pending, botla_det_in_chain); the balun is a model. The sequencer is routed by the kit's stock OpenROAD flow (`flow/`, `doc/layout_botla_seq.png`). A real-number
 SystemVerilog model of the whole IP for chip-level simulation is in `model/botla.sv`, its
-parameters fitted per corner by the `model` bench (`scripts/model_bench.tcl`).
+parameters fitted per corner by the `model` bench (`scripts/model_bench.tcl`); its defaults are
+that bench's fit at tt on the current design.
 
 Documents, in `doc/`: `datasheet.md` (pins, modes, every row with min, typ and max, the curves),
 `tester_procedure.md` (how a production tester runs the gain test), `decision_sweep.md` (the gain
@@ -98,6 +99,7 @@ each chain row "on the schematic" because some of the chip's cells are not extra
 | tran_accuracy (transient against AC gain at 2.44 GHz) | <= 0.2 dB | 0.056 | 0.084 | 0.125 | 0.036 | extracted |
 | injsw_ratio (DR6, injsw_ratio.ratio) | 4.9-5.1 | 4.981 | 4.948 | 4.954 | 5.023 | extracted |
 | wake (bias_startup.wake_us) | <= 5 us | 0.26 | | | | extracted |
+| model_defaults (model.default_gain_error_db: model/botla.sv on its own defaults; `signoff sim` of the model bench at tt, 2026-12-23, not the CI run) | <= 1 dB | 0.003 | | | | model against extracted |
 | no_tone (selftest_notone.pass_notone) | 0 | 0 | 0 | 0 | 0 | extracted |
 | rx_off (selftest_rxoff.pass_notone) | 0 | 0 | | | | extracted |
 | hold_step (selftest.hold_step_mv) | <= 1.5 mV | 0.35 | 1.06 | 0.17 | 0.45 | extracted |

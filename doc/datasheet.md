@@ -186,6 +186,7 @@ With no tone the readings are -0.33 to +0.39 mV (selftest_notone).
 |---|---|---|---|---|---|---|
 | model_gain | model.gain_db | >= 14 | 24.57 | dB | tt | model |
 | model_agreement | model.gain_error_db | <= 1 | 0.0002 | dB | tt | model against extracted |
+| model_defaults (own) | model.default_gain_error_db, model/botla.sv on its own defaults (`signoff sim`, model bench at tt, 2026-12-23) | <= 1 | 0.003 | dB | tt | model against extracted |
 | sequencer_bench | seq_tb.failures (292 checks) | 0 | 0 | | | logic |
 | sequencer_reset | seq_tb.unknown_outputs | 0 | 0 | | | logic |
 | sequencer_setup | seq_flow.setup_slack_ns (slow and fast, 5% derate, 32 MHz) | >= 0 | 5.50 | ns | | layout |
@@ -243,12 +244,14 @@ equations are in the file's header:
 
 Its parameters at each corner, fitted by the `model` bench (scripts/model_bench.tcl) from block
 runs at that corner (`make sweeps`: `signoff sim signoff/botla.toml model --corner C`, 2026-12-22,
-design of commit c6b36c9; drawn LNA and bias extracted, the other blocks schematic). The file's
-defaults are the tt column, rounded. The last column is the same bench at tt in the CI run of
-commit 3a610d2 (injection switch and comparator extracted, detector schematic); the sweeps were
-not re-run for that design.
+design of commit c6b36c9; drawn LNA and bias extracted, the other blocks schematic). The last
+column is the same bench at tt on the current design, in the CI run of commit 3a610d2 (LNA, bias,
+injection switch and comparator extracted, detector schematic); the sweeps were not re-run for
+that design. The file's defaults (model/botla.sv, both modules) are that last column, rounded:
+`signoff sim signoff/botla.toml model --corner tt` on 2026-12-23, on the design of commit 3a610d2,
+fitted the same figures.
 
-| parameter | what it is, and the block run it comes from | tt | ss_hot | ss_cold | ff_cold | tt, CI run of 3a610d2 |
+| parameter | what it is, and the block run it comes from | tt | ss_hot | ss_cold | ff_cold | tt, CI run of 3a610d2 (the defaults) |
 |---|---|---|---|---|---|---|
 | GAIN_2G40_DB | pin-to-output gain at 2.40 GHz, dB (AC of botla_rx) | 25.60 | 24.28 | 26.28 | 25.96 | 24.90 |
 | GAIN_2G44_DB | at 2.44 GHz, dB | 25.60 | 23.87 | 25.19 | 26.54 | 24.57 |
@@ -270,8 +273,11 @@ not re-run for that design.
 The model's own gain against the transistors (row model_agreement at tt, the CI run): the model's
 gain blocks (botla_rx) are now fitted with the injection switch's dividers loading the LNA, as on
 the chip, so the model's 24.57 dB at 2.44 GHz is within 0.0002 dB of the whole chip's AC gain
-with the test blocks attached and off (24.573 dB). Between its fitted points the model's gain is
-within 0.12 dB of AC at 2.42 and 2.46 GHz (interp_error_db at tt). The sweeps' gains above (design
+with the test blocks attached and off (24.573 dB). The file as shipped, compiled on its own
+defaults (botla_top, and botla alone), reads 24.57 dB there, 0.003 dB from the chip (row
+model_defaults, `signoff sim signoff/botla.toml model --corner tt`, 2026-12-23). Between its
+fitted points the model's gain is within 0.12 dB of AC at 2.42 and 2.46 GHz (interp_error_db at
+tt). The sweeps' gains above (design
 of commit c6b36c9) were fitted on botla_rx without that load, 0.47 to 0.52 dB above the whole
 chip's AC gain of that design.
 

@@ -464,6 +464,19 @@ Each entry: symptom, cause, fix.
   per-cycle kick (0.6 mV peak to peak).
 - Fix: not made yet. The chain simulates the detector's schematic, and the drawn detector stays
   on signoff/pending (botla_det_in_chain) until its vf wiring is moved off the held node.
+
+### 11. The shipped model's defaults were an earlier design's
+- Symptom: model/botla.sv compiled on its own defaults read 25.60 dB at 2.44 GHz at tt against
+  the whole chip's 24.573 dB, 1.027 dB against the specification's 1 dB (row model_defaults,
+  `signoff sim signoff/botla.toml model --corner tt` on commit 2d4a782); 24.73 against 23.55 dB
+  at 2.48 GHz. K_DET and V_MARGIN were 228.4 and 6.38 mV against the current fit's 177.4 and
+  9.33 mV.
+- Cause: the defaults were the tt fit of the design of commit c6b36c9, on botla_rx without the
+  injection switch's load, and were not refitted as the blocks were drawn. The model bench refits
+  every parameter at run time, so model_agreement (0.0002 dB) never read the file as shipped.
+- Fix: the row model_defaults reads the file on its own defaults (botla_top and botla alone);
+  every default of both modules set from the model bench's tt fit of the design of commit
+  3a610d2: 0.003 dB (the same run on the fixed file).
 ## Corners, trustworthy runs and the drawn core
 
 ### 1. Whole-chain transients read the RF gain 2 to 3 dB low (R1)
