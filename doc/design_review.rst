@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit (DR1 to DR13, then two cases read from the plan and the
-specification), again on the first whole chain (R1 to R9), on the drawn core (R10 to R16), on the shipped
-model (R17) and on the plan's next two stages (B1 to B5). Every finding is listed below with its failing case, its
-severity, the fix or the reason for none, the run or test that covers it and its result.
+specification), again on the first whole chain (R1 to R9), on the drawn core (R10 to R16), on the
+shipped model and the tester procedure (R17, R18) and on the plan's next two stages (B1 to B5).
+Every finding is listed below with its failing case, its severity, the fix or the reason for none,
+the run or test that covers it and its result.
 
 Severity: **high**, the product would miss a requirement or the gain test would give a wrong flag;
 **medium**, a budget or margin that a requirement rests on; **low**, the project's records or CI
@@ -230,6 +231,12 @@ the row says schematic; the corners are given as tt / ss_hot / ss_cold / ff_cold
      - defaults set from the model bench's tt fit of the current design
      - row model_defaults
      - 0.003 dB (``signoff sim``, tt)
+   * - R18
+     - the tester procedure's -30 dBm +-2 dB and -36 dBm presence threshold came from the earlier design's model; at ss_hot -32 dBm fails presence
+     - high
+     - range and threshold withdrawn; -30 dBm, no tolerance
+     - documents only
+     - no run
    * - B1
      - with one ctune the bypass path has no match (S11 -1.05 dB) and its gates see +-0.65 V
      - high

@@ -72,7 +72,7 @@ cmp_clk (through standard-cell buffers); cmp back from the comparator.
 | process | the kit's tt, ss, ff corners; passives (rppd, cap_cmim) at typical, wcs and bcs |
 | antenna source | 50 ohm |
 | output load | 100 fF a side (the next stage) |
-| test tone | 2.44 GHz CW, -30 dBm available (+-2 dB), see the tester procedure |
+| test tone | 2.44 GHz CW, -30 dBm available (the only level of the transistor runs; no tolerance is given), see the tester procedure |
 | clock | 32 MHz |
 
 The corners of the sign-off (signoff/botla.limits.toml): tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C,
@@ -289,8 +289,11 @@ CI's benches).
 The model's decision sweeps (doc/decision_sweep.md, `make sweeps` with the parameters of the table
 above, design of commit c6b36c9): against gain at -30 dBm the flag flips at 13.94 / 13.88 / 13.85 /
 14.06 dB (tt / ss_hot / ss_cold / ff_cold) with the votes split over 0.03 to 0.10 dB; against tone
-level the lowest tone that passes at the corner's own gain is -36 dBm (-39 dBm at ss_cold), and the
-inferred gain stays within 0.5 dB of the model's gain up to -28 / -26 / -30 / -28 dBm.
+level the inferred gain stays within 0.5 dB of the model's gain up to -28 / -26 / -30 / -28 dBm.
+The sweep's lowest passing tone (-36 dBm, -39 dBm at ss_cold) is that earlier design's, whose
+no-tone margin was 5.2 to 7.0 mV; it is not the current chip's: with the drawn detector in the
+chain a tone 2 dB under -30 dBm fails the presence check at ss_hot (the tester procedure, Tone
+level).
 
 ## Curves
 

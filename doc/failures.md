@@ -477,6 +477,22 @@ Each entry: symptom, cause, fix.
 - Fix: the row model_defaults reads the file on its own defaults (botla_top and botla alone);
   every default of both modules set from the model bench's tt fit of the design of commit
   3a610d2: 0.003 dB (the same run on the fixed file).
+
+### 12. The tester procedure's tone range was an earlier design's
+- Symptom: doc/tester_procedure.md gave the tone as -30 dBm +-2 dB, "right at every corner", and
+  a presence threshold of -36 dBm (-39 dBm at ss_cold). With the drawn detector in the chain a
+  tone 2 dB under -30 dBm fails the presence check at ss_hot, and on the detector's schematic a
+  -35 dBm tone fails there too: a good part reads as a fail. Its guard band gave 0.22 to 0.58 dB
+  and 0.11 to 0.56 dB of inferred gain error, where the CI run it names reads 0.02 to 0.30 dB and
+  0.02 to 0.13 dB.
+- Cause: the range and the threshold came from the model's decision sweeps of the design of
+  commit c6b36c9 (no-tone margin 5.2 to 7.0 mV; 9.33 mV at tt now), and no transistor run used a
+  tone other than -30 dBm. The guard band kept an earlier run's figures when the datasheet moved
+  to the run of commit 3a610d2.
+- Fix: the range and the threshold withdrawn; the procedure sets -30 dBm with no tolerance and
+  says in words where a lower tone fails; the guard band and the other figures of the procedure
+  from the CI run of commit 3a610d2; the datasheet names the sweep's lowest tone as the earlier
+  design's.
 ## Corners, trustworthy runs and the drawn core
 
 ### 1. Whole-chain transients read the RF gain 2 to 3 dB low (R1)

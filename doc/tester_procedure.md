@@ -2,10 +2,11 @@
 
 This is how a production tester runs BOTLA's built-in gain test. It applies one CW tone to the
 antenna pin and reads one flag. The design and its figures are in `doc/datasheet.md`. Every figure
-below names the run that made it. Figures marked (transistors) come from the whole CI run named in
-the datasheet: LNA and bias extracted, the other blocks schematic, the sequencer co-simulated from
-its RTL. Figures marked (model) come from the real-number model (`make sweeps`,
-`doc/decision_sweep.md`).
+below names the run that made it. Figures marked (transistors) come from the whole CI run of commit
+3a610d2 named in the datasheet: LNA, bias, injection switch and comparator extracted, the detector
+schematic, the sequencer co-simulated from its RTL. Figures marked (model) come from the
+real-number model's sweeps (`make sweeps`, `doc/decision_sweep.md`), whose parameters were fitted
+on the earlier design of commit c6b36c9 and were not remade for this one.
 
 ## What the test decides
 
@@ -24,14 +25,14 @@ divider, not by the tone level:
 - Decision rows (transistors, rows decision_low and decision_high):
   - a part whose gain is set to 12.5 dB fails at every corner;
   - one set to 15.5 dB passes at every corner.
-- A BOTLA at its own gain is 22.5 to 25.5 dB over the corners, 8 dB or more above the decision
-  point (row gain, transistors).
+- A BOTLA at its own gain is 21.6 to 25.0 dB over the corners (least over 2.40 to 2.48 GHz),
+  7.5 dB or more above the decision point (row gain, transistors).
 
 ## Equipment
 
 - **RF source:** CW at 2.440 GHz, frequency within 1 MHz. Level -30 dBm available power into
-  50 ohm at the antenna pin, after the fixture's loss is calibrated out. Level accuracy +-2 dB
-  (see "Tone level" below).
+  50 ohm at the antenna pin, after the fixture's loss is calibrated out. Hold it as close to
+  -30 dBm as the fixture's calibration allows: no tolerance is given (see "Tone level" below).
 - **Clock:** 32 MHz on clk, from the microcontroller's own clock or the tester. The sequence
   is counted in cycles, so a slower clock only lengthens the test.
 - **Digital pins:** rst_n and start (drive); done and pass (read). Each logic 1 is vdd.
@@ -40,28 +41,31 @@ divider, not by the tone level:
 
 ## Tone level
 
-- **Level range:** the decision does not depend on the level, as long as the tone is seen and the
-  detector does not clip.
-- **Low end (model):** the presence check needs a tone of at least -36 dBm (-39 dBm at ss_cold).
-  Under that, the flag stays 0, as with no tone.
-- **High end (model):** for a part at BOTLA's own gain (24 to 27 dB), the inferred gain stays
-  within 0.5 dB up to -26 to -30 dBm (by corner; -30 dBm at ss_cold). Above that, its inject
-  reading reaches the detector's ceiling and reads lower, but the part still passes. A part near
-  the decision point has an inject reading about 10 dB smaller. At 15.5 and 12.5 dB the flag and
-  the inferred gain hold up to -20 dBm at every corner.
-- **Margin:** -30 dBm +-2 dB keeps the decision right at every corner. Only the inferred gain of a
-  strong part, which the flag does not use, loses accuracy at the top of that range.
+- **Level:** -30 dBm, the specification's test tone. Every transistor run of the gain test with a
+  tone is at -30 dBm, and there the flag is right at every corner (rows selftest, decision_low,
+  decision_high). No transistor run used another level, so no tolerance on the level is given.
+- **Under -30 dBm:** the decision itself does not depend on the level, but the presence check
+  does: it needs the reference reading above the held zero level by the detector's no-tone margin,
+  and the reading falls with the square of the tone. With the drawn detector in the chain, a tone
+  2 dB under -30 dBm fails the presence check at ss_hot, so a good part reads as a fail. On the
+  detector's schematic, as the project's chain simulates it, a -35 dBm tone fails there too (the
+  design review, R18).
+- **Over -30 dBm (model):** for a part at BOTLA's own gain, the inferred gain stays within 0.5 dB
+  up to -26 to -30 dBm (by corner; -30 dBm at ss_cold). Above that, its inject reading reaches
+  the detector's ceiling and reads lower, but the part still passes. A part near the decision
+  point has an inject reading about 10 dB smaller. At 15.5 and 12.5 dB the flag and the inferred
+  gain hold up to -20 dBm at every corner.
 - **Frequency:** hold the frequency to the one the limits are set for. The gain at 2.48 GHz is
-  0.6 to 1.5 dB lower than at 2.44 GHz over the corners (0.87 dB at tt; AC of the model bench's
-  block runs, `make sweeps`).
+  1.02 dB lower than at 2.44 GHz at tt (AC of the model bench's block runs at tt in the CI run of
+  3a610d2), and 0.6 to 1.5 dB lower over the corners (model bench, `make sweeps`).
 
 ## Contact check (before the gain test)
 
 1. **Supply contacts:** with rx_en = 1 and the test idle, the supply current must be within the
    receive-mode range of the datasheet: 3.57 to 5.84 mA over the four corners (transient runs of
-   the model bench, `make sweeps`), 3.97 to 6.71 mA at the crossings (bias_startup,
-   doc/crossings.md). With rx_en = 0 it draws under 10 uA at the four corners (8.5 uA at ss_hot)
-   and up to 28 uA at ff, 1.08 V, 125 C. A part drawing under 1 mA with rx_en = 1 has its receiver
+   the model bench, `make sweeps`, design of commit c6b36c9), 3.97 to 6.71 mA at the crossings
+   (bias_startup, doc/crossings.md). With rx_en = 0 it draws under 10 uA at the four corners
+   (8.5 uA at ss_hot) and up to 28.9 uA at ff, 1.08 V, 125 C (crossing ff_hot_lv). A part drawing under 1 mA with rx_en = 1 has its receiver
    off or a supply contact open.
 2. **Antenna contact:** the antenna pin has no DC path (series tuning capacitor), so no DC check
    reaches it. The gain test's presence check covers it: with no tone reaching the pin the flag
@@ -83,17 +87,18 @@ divider, not by the tone level:
 6. done and pass hold until the next start. A start while the test runs is ignored. A new start
    clears done and pass and runs the test again.
 
-While the test runs, the receiver stays on. The test blocks add about 0.34 mA of supply current
-(model bench, tt).
+While the test runs, the receiver stays on. The test blocks add about 0.38 mA of supply current
+(model bench at tt in the CI run of 3a610d2).
 
 ## Guard band
 
 The inferred gain error is the difference between the gain that the readings imply,
 20 log10(5 sqrt(read_inj / read_ref)), and the transistors' RF gain in the same run:
 - row gain_inferred: at most 1.5 dB;
-- measured: 0.22 to 0.58 dB over the four corners and 0.11 to 0.56 dB over 5 mismatch samples
-  at tt (transistors, selftest); up to 1.45 dB at the crossing ss, 1.08 V, 125 C with bcs
-  passives (doc/crossings.md).
+- measured: 0.02 to 0.30 dB over the four corners and 0.02 to 0.13 dB over 5 mismatch samples
+  at tt (transistors, selftest); up to 0.18 dB at the crossing ss, 1.08 V, 125 C with bcs
+  passives (`make crossings` run beside the CI run, on the design of 3a610d2,
+  doc/crossings.md).
 
 The flag itself is decided at 13.85 to 14.06 dB of true gain (model). So:
 - A part that passes has a gain of at least 12.5 dB. That is guaranteed by the rows decision_low
@@ -101,8 +106,8 @@ The flag itself is decided at 13.85 to 14.06 dB of true gain (model). So:
 - A part that fails has a gain under 15.5 dB.
 - The specification's gain limit is 14 dB. A pass therefore does not prove 14 dB by itself: parts
   between 12.5 and 15.5 dB may go either way.
-- BOTLA's own gain is at least 22.5 dB at every corner. The test is a screen for gross faults that
-  cost 8 dB or more, such as a dead LNA, a lost bias or an open balun winding; a dead LNA half
+- BOTLA's own gain is at least 21.6 dB at every corner. The test is a screen for gross faults that
+  cost 7.5 dB or more, such as a dead LNA, a lost bias or an open balun winding; a dead LNA half
   costs only 6 dB and passes. It is not a measurement of the specification's limit.
 - Tie the 14 dB limit to the design and the corners (the datasheet), not to this flag.
 
@@ -119,12 +124,12 @@ The flag itself is decided at 13.85 to 14.06 dB of true gain (model). So:
 The same procedure with the tone at 2.400 GHz and then at 2.480 GHz checks the gain at the band
 edges:
 - The decision point stays 20 log10(5) = 13.98 dB of the gain at that frequency. The divider is
-  capacitive, so its ratio does not depend on the frequency (4.96 to 5.02 over the corners at
+  capacitive, so its ratio does not depend on the frequency (4.95 to 5.02 over the corners at
   2.44 GHz, row injsw_ratio).
 - The model's gain is interpolated between its fitted 2.40, 2.44 and 2.48 GHz points. Its decision
   against gain is the one of `doc/decision_sweep.md`: the sweep sets all three gain points alike,
   so the flip at 13.85 to 14.06 dB holds at any tone frequency in the band.
-- At the band edges BOTLA's gain is 22.5 dB or more at every corner (rx_ac, least over
+- At the band edges BOTLA's gain is 21.6 dB or more at every corner (rx_ac, least over
   2.40-2.48 GHz). The band-edge run screens the same gross faults at the edges, plus a detuned
   input match.
 
